@@ -1,0 +1,47 @@
+rotsar conversion, whole converter with the SAR engine from reset through calibration and eight DC levels
+.include $ROOT/cells/rotsar_comparator.spice
+.include $ROOT/cells/rotsar_analog.spice
+.include $ROOT/benches/rotsar_logic.inc
+
+.param period={1/600k}
+
+* SUPPLIES
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+Vvref vref 0 {vref}
+Ibias ibias 0 200n
+
+* CLOCK AND RESET
+* The first edge comes half a period after power-up, once the start-up transient has settled. Reset
+* is released between edges.
+Vclk clk 0 PULSE(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})
+Vreset rst_n 0 PWL(0 0 {2.75*period} 0 {2.75*period+5n} {vdd})
+
+* INPUT LEVELS
+* Each level changes in the middle of a conversion, well away from the sampling edge.
+Vlevel level 0 PWL(0 -0.72 45.0000u -0.72 45.0100u -0.40078 65.0000u -0.40078 65.0100u -0.39922
++ 85.0000u -0.39922 85.0100u -0.00078 105.0000u -0.00078 105.0100u 0.00078 125.0000u 0.00078 125.0100u 0.39922
++ 145.0000u 0.39922 145.0100u 0.40078 165.0000u 0.40078 165.0100u 0.72)
+Bsource_p source_p 0 V={vcm}+v(level)/2
+Bsource_n source_n 0 V={vcm}-v(level)/2
+Rsource_p source_p vip 1k
+Rsource_n source_n vin 1k
+
+* CONVERTER
+Xanalog vip vin ibias sample cal_short dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en
++ cmp valid vref avdd 0 rotsar_analog
+Xlogic clk rst_n cmp valid sample cal_short dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cal_done dvdd 0 rotsar_logic
+
+.control
+* The run starts from zero node voltages, as at power-up. The plates float in hold, so an operating
+* point has no unique answer before the engine has driven sample once.
+save sample done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 level dvdd avdd vref vavdd#branch vvref#branch
+tran 10n 200u uic
+let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt v(sample) v(done) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(level) v(dvdd) p_analog
+.endc

@@ -1,0 +1,31 @@
+* PMOS-input preamplifier near weak inversion on long-channel NMOS diode loads.
+.subckt rotsar_preamp vip vin outp outn en cal_short vbp avdd avss
+
+* ENABLE
+Xen_p en_b en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xen_n en_b en avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xswitch tail_top en_b avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.9u pd=6.9u ; a few mV at 1 uA
+
+* TAIL
+Xtail tail vbp tail_top avdd sg13_lv_pmos w=66u l=4u ng=165 as=9.96p ad=9.96p ps=116u pd=116u ; five bias diodes in 0.4 um fingers, 1 uA
+
+* INPUT PAIR
+* The n-well is on avdd, so the body effect raises Vsg and keeps the pair saturated at 0.05 V common mode.
+* L from the Pelgrom sum against the 8 um load, W/L = 8 for gm/Id near 27.
+Xin_p outn vip tail avdd sg13_lv_pmos w=16u l=2u ng=8 as=2.7p ad=2.7p ps=20.7u pd=20.7u
+Xin_n outp vin tail avdd sg13_lv_pmos w=16u l=2u ng=8 as=2.7p ad=2.7p ps=20.7u pd=20.7u
+
+* LOADS
+* W/L = 1/4 holds gm/Id of the load near half that of the pair (gain about 1.45) and the outputs near 0.32 V.
+Xload_p outp outp avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xload_n outn outn avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xcap_p outp avss cap_cmim w=10u l=10u ; 150 fF, sets the noise bandwidth
+Xcap_n outn avss cap_cmim w=10u l=10u
+Xwire_p outp avss cparasitic c=10f
+Xwire_n outn avss cparasitic c=10f
+
+* INPUT SHORT
+* Long and narrow, so it leaks only picoamperes with 0.8 V across it and its gate at avss.
+Xshort vip cal_short vin avss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+.ends rotsar_preamp

@@ -1,0 +1,1 @@
+"""Measurement and bench scripts of the rotsar converter."""

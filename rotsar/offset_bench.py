@@ -1,0 +1,46 @@
+"""Comparator offset before trim and trim span, one mismatch sample per run."""
+
+import sys
+
+from rotsar import spice, threshold
+from rotsar.threshold import Search
+
+MIDDLE, TOP, BOTTOM = 32, 63, 0
+STEPS = 10
+
+
+def spans(middle, top, bottom):
+    """Threshold moves in mV from the mid code to the top and to the bottom code.
+
+    A HIGH trim bit raises outp, so the top code must lower the threshold and the bottom code raise it.
+    A move the wrong way comes out negative and fails the span rows.
+    """
+    return middle - top, bottom - middle
+
+
+def main():
+    try:
+        middle, top, bottom = threshold.thresholds([Search(MIDDLE), Search(TOP), Search(BOTTOM)],
+                                                   name="offset", steps=STEPS)
+    except (spice.SimulationError, threshold.MeasurementError) as error:
+        print(f"comparator_offset: {error}", file=sys.stderr)
+        return 1
+    up, down = spans(middle, top, bottom)
+
+    # Hand prediction of the offset sigma at tt, with gm taken from the operating point
+    # (pair 13.0 uS, load 9.0 uS, gain 1.45, unit 6 nA):
+    #   input pair 16/2 um     1.41 * 2.2 mV um / sqrt(32 um2)            0.55 mV
+    #   loads 2/8 um           1.41 * 3.9 mV um / sqrt(16 um2) / 1.45     0.95 mV
+    #   trim DAC, 63 units     2.2 nA of differential current / 13.0 uS   0.17 mV
+    #   latch, referred        3.6 mV at the latch (pair 2.5, cross-coupled devices about 2.6) / 1.45   2.5 mV
+    #   sum                                                               2.7 mV
+    print(f"offset_before_trim_mv = {middle:.4f}")
+    print(f"threshold_top_mv = {top:.4f}")
+    print(f"threshold_bottom_mv = {bottom:.4f}")
+    print(f"trim_span_up_mv = {up:.4f}")
+    print(f"trim_span_down_mv = {down:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+import pytest
+
+from rotsar import calibration_bench as bench
+
+SUPPLY = 1.2
+HIGH = 1.19
+LOW = 2e-8
+
+
+def log(code=35, cal_periods=21.0, half=LOW, short=LOW, done=0.0, skip=None, twice=None):
+    """Calibration log as ngspice prints it, trim lines read after cal_done."""
+    lines = [f"cal_time            =  {cal_periods * bench.PERIOD:.6e}"]
+    lines += [f"trim_level{bit}         =  {HIGH if (code >> bit) & 1 else LOW:.6e}" for bit in range(6)]
+    lines += [f"half_level          =  {half:.6e}",
+              f"short_level         =  {short:.6e}",
+              f"supply              =  {SUPPLY:.6e}",
+              f"done_peak = {done:.6e}"]
+    if skip:
+        lines = [line for line in lines if not line.startswith(skip)]
+    if twice:
+        lines += [line for line in lines if line.startswith(twice)]
+    return "\n".join(lines) + "\n"
+
+
+# TRIM CODE
+
+def test_trim_code_reads_bit5_first():
+    assert bench.trim_code([HIGH, LOW, LOW, LOW, HIGH, HIGH], SUPPLY) == 35
+    assert bench.trim_code([HIGH, HIGH, LOW, LOW, LOW, HIGH], SUPPLY) == 49
+
+
+def test_trim_code_ends():
+    assert bench.trim_code([LOW] * 6, SUPPLY) == 0
+    assert bench.trim_code([HIGH] * 6, SUPPLY) == 63
+
+
+@pytest.mark.parametrize("levels, supply", [
+    ([HIGH, LOW, 0.6, LOW, HIGH, HIGH], SUPPLY),
+    ([HIGH, LOW, LOW, HIGH, HIGH], SUPPLY),
+    ([HIGH, LOW, float("nan"), LOW, HIGH, HIGH], SUPPLY),
+    ([HIGH, LOW, LOW, LOW, HIGH, HIGH], 0.0),
+])
+def test_trim_code_refuses_unclear_lines(levels, supply):
+    with pytest.raises(bench.ReadError):
+        bench.trim_code(levels, supply)
+
+
+# CALIBRATION LOG
+
+def test_read_calibration():
+    assert bench.read_calibration(log(code=35)) == 35
+    assert bench.read_calibration(log(code=12)) == 12
+
+
+@pytest.mark.parametrize("text", [
+    log(cal_periods=20.0),
+    log(cal_periods=22.0),
+    log(half=HIGH),
+    log(short=HIGH),
+    log(done=HIGH),
+    log(skip="trim_level3"),
+    log(skip="cal_time"),
+    log(twice="supply"),
+    log().replace("trim_level0         =  1.190000e+00", "trim_level0         =  failed"),
+    "",
+])
+def test_read_calibration_refuses_bad_runs(text):
+    with pytest.raises(bench.ReadError):
+        bench.read_calibration(text)
+
+
+# FIGURES
+
+def test_figures_take_the_larger_residual_in_both_orders():
+    first = bench.figures(0.3, -0.7)
+    second = bench.figures(-0.7, 0.3)
+    assert first["offset_after_cal_mv"] == pytest.approx(0.7)
+    assert second["offset_after_cal_mv"] == pytest.approx(0.7)
+    assert first["offset_shift_mv"] == pytest.approx(1.0)
+    assert second["offset_shift_mv"] == pytest.approx(1.0)
+
+
+def test_figures_same_sign_shift():
+    assert bench.figures(-1.25, -0.5)["offset_shift_mv"] == pytest.approx(0.75)
+    assert bench.figures(-1.25, -0.5)["offset_after_cal_mv"] == pytest.approx(1.25)
+
+
+# MISMATCH SAMPLE CHECK
+
+NETLIST = """* two levels
+.subckt leaf a b avdd avss
+Xpair a b avdd avdd sg13_lv_pmos w=1u l=1u ng=1 ; pair
+Xload a a avss avss sg13_lv_nmos w=1u
++ l=4u ng=1
+Xcap a avss cap_cmim w=2u l=2u
+.ends leaf
+.subckt parent a b avdd avss
+Xfirst a b avdd avss leaf
+Xswitch a b avss avss sg13_hv_nmos w=0.3u l=0.45u
+Xsecond b a avdd avss
++ leaf
+.ends parent
+"""
+
+
+def test_kit_transistors_follow_the_hierarchy_in_order():
+    cells = bench.subcircuits(NETLIST)
+    assert list(bench.kit_transistors(cells, "xtop", "parent")) == [
+        ("xtop.xfirst.xpair", "sg13_lv_pmos"),
+        ("xtop.xfirst.xload", "sg13_lv_nmos"),
+        ("xtop.xswitch", "sg13_hv_nmos"),
+        ("xtop.xsecond.xpair", "sg13_lv_pmos"),
+        ("xtop.xsecond.xload", "sg13_lv_nmos"),
+    ]
+
+
+def test_kit_transistors_need_the_cell():
+    with pytest.raises(bench.ReadError):
+        list(bench.kit_transistors(bench.subcircuits(NETLIST), "xtop", "rotsar_comparator"))
+
+
+def test_sizes():
+    text = ("@n.xbias.xdiode.nsg13_lv_pmos[w] = 1.5995679466e-05\n"
+            "@n.xbias.xdiode.nsg13_lv_pmos[l] = 4.0008167938e-06\n")
+    assert bench.sizes(text) == {"@n.xbias.xdiode.nsg13_lv_pmos[w]": 1.5995679466e-05,
+                                 "@n.xbias.xdiode.nsg13_lv_pmos[l]": 4.0008167938e-06}
+    with pytest.raises(bench.ReadError):
+        bench.sizes("no sizes here\n")
+    with pytest.raises(ValueError):
+        bench.sizes("@n.xbias.xdiode.nsg13_lv_pmos[w] = garbled\n")

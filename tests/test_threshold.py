@@ -1,0 +1,140 @@
+import pytest
+
+from rotsar import spice, threshold
+from rotsar.offset_bench import spans
+from rotsar.threshold import MeasurementError, Search, Trial
+
+SUPPLY = 1.2
+
+
+def trial(diff, cmp, search=0, valid=SUPPLY, reset_valid=0.0, common=0.45):
+    preset = -0.1 if diff >= 0 else 0.1
+    preset_cmp = SUPPLY if preset > 0 else 0.0
+    return Trial(search, diff, preset, preset_cmp, SUPPLY if cmp else 0.0, valid, reset_valid, SUPPLY, common)
+
+
+def search(true_threshold, steps=threshold.STEPS, span=threshold.RANGE):
+    """Trials of the deck's binary search against an ideal comparator."""
+    low, high, trials = -span, span, []
+    for _ in range(steps):
+        mid = (low + high) / 2
+        above = mid > true_threshold
+        trials.append(trial(mid, above))
+        low, high = (low, mid) if above else (mid, high)
+    return trials
+
+
+def line(item):
+    return (f"trial search={item.search} diff={item.diff:g} preset={item.preset:g} "
+            f"preset_cmp={item.preset_cmp:g} cmp={item.cmp:g} valid={item.valid:g} "
+            f"reset_valid={item.reset_valid:g} supply={item.supply:g} common={item.common:g}")
+
+
+# KNOWN ANSWERS
+
+def test_positive_threshold():
+    assert threshold.threshold_from_trials(search(3.0e-3)) == pytest.approx(3.0e-3, abs=35e-6)
+
+
+def test_negative_threshold():
+    assert threshold.threshold_from_trials(search(-17.3e-3)) == pytest.approx(-17.3e-3, abs=35e-6)
+
+
+def test_bracket_midpoint():
+    trials = [trial(0.0, True), trial(-0.032, False), trial(-0.016, True), trial(-0.024, False)]
+    assert threshold.threshold_from_trials(trials) == pytest.approx(-0.020)
+
+
+def test_order_of_trials():
+    trials = [trial(0.004, True), trial(0.001, False), trial(0.002, True), trial(0.0015, False)]
+    expected = (0.0015 + 0.002) / 2
+    assert threshold.threshold_from_trials(trials) == pytest.approx(expected)
+    assert threshold.threshold_from_trials(trials[::-1]) == pytest.approx(expected)
+
+
+def test_log_round_trip():
+    trials = search(5.5e-3)
+    log = "\n".join(["noise before", *map(line, trials), "trial_cmp = 1.2"])
+    parsed = threshold.trial_lines(log)
+    assert len(parsed) == len(trials)
+    assert threshold.threshold_from_trials(parsed) == pytest.approx(5.5e-3, abs=35e-6)
+
+
+def test_spans():
+    assert spans(-0.5, -30.0, 29.0) == pytest.approx((29.5, 29.5))
+    assert spans(2.0, -25.0, 35.0) == pytest.approx((27.0, 33.0))
+
+
+def test_span_the_wrong_way_is_negative():
+    up, down = spans(0.0, 25.0, -22.0)
+    assert up == pytest.approx(-25.0)
+    assert down == pytest.approx(-22.0)
+
+
+# BROKEN RUNS
+
+def test_no_trials():
+    with pytest.raises(MeasurementError):
+        threshold.threshold_from_trials([])
+
+
+def test_missing_decision():
+    trials = search(1e-3)
+    trials[4] = trial(trials[4].diff, trials[4].cmp > 0, valid=0.0)
+    with pytest.raises(MeasurementError, match="no decision"):
+        threshold.threshold_from_trials(trials)
+
+
+def test_valid_left_high_in_reset():
+    trials = search(1e-3)
+    trials[2] = trial(trials[2].diff, trials[2].cmp > 0, reset_valid=SUPPLY)
+    with pytest.raises(MeasurementError, match="reset"):
+        threshold.threshold_from_trials(trials)
+
+
+def test_wrong_preset():
+    good = trial(0.01, True)
+    bad = Trial(0, 0.01, -0.1, SUPPLY, SUPPLY, SUPPLY, 0.0, SUPPLY, 0.45)
+    with pytest.raises(MeasurementError, match="preset"):
+        threshold.threshold_from_trials([good, trial(-0.01, False), bad])
+
+
+def test_wrong_common_mode():
+    trials = search(1e-3)
+    assert threshold.threshold_from_trials(trials, 0.45) == pytest.approx(1e-3, abs=35e-6)
+    with pytest.raises(MeasurementError, match="common mode"):
+        threshold.threshold_from_trials(trials, 0.05)
+
+
+def test_threshold_outside_range():
+    with pytest.raises(MeasurementError, match="outside"):
+        threshold.threshold_from_trials(search(0.2))
+
+
+def test_inverted_comparator():
+    trials = [trial(0.01, False), trial(-0.01, True)]
+    with pytest.raises(MeasurementError):
+        threshold.threshold_from_trials(trials)
+
+
+def test_garbled_line():
+    log = line(trial(0.0, True)).replace("cmp=1.2", "cmp=1.2.3")
+    with pytest.raises(MeasurementError, match="garbled"):
+        threshold.trial_lines(log)
+
+
+def test_zero_supply():
+    bad = Trial(0, 0.01, -0.1, 0.0, 1.2, 1.2, 0.0, 0.0, 0.45)
+    with pytest.raises(MeasurementError, match="supply"):
+        threshold.threshold_from_trials([bad])
+
+
+def test_code_out_of_range():
+    with pytest.raises(ValueError):
+        threshold.deck([Search(64)])
+
+
+def test_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spice.SimulationError):
+        threshold.find_threshold(32)

@@ -12,5 +12,6 @@ Xdiode ibias vbp avdd avdd sg13_lv_pmos w=13.2u l=4u ng=33 as=2.04p ad=2.04p ps=
 Xclose ibias en_b vbp avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; gate to drain while on
 Xpullup vbp en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; vbp to avdd when off, every mirror off
 Xwire vbp avss cparasitic c=20f ; vbp runs to the tail and 64 trim units
+Xwire_pin ibias avss cparasitic c=20f ; pin route, without it one ff_hot sample stopped with a too small timestep at ibias
 
 .ends rotsar_bias

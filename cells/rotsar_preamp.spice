@@ -25,7 +25,10 @@ Xwire_p outp avss cparasitic c=10f
 Xwire_n outn avss cparasitic c=10f
 
 * INPUT SHORT
-* Long and narrow, so it leaks only picoamperes with 0.8 V across it and its gate at avss.
-Xshort vip cal_short vin avss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* A PMOS whose gate sits at avdd in a conversion is held off by 0.5 V or more of negative Vsg, so only
+* its junctions leak (about 16 pA at ff_hot). A thin-oxide NMOS leaked 0.3 to 0.6 nA there at any length.
+Xshort_bp short_b cal_short avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xshort_bn short_b cal_short avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xshort vip short_b vin avdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u ; 180 kOhm at 0.45 V and ss_cold
 
 .ends rotsar_preamp

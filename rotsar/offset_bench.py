@@ -29,11 +29,12 @@ def main():
 
     # Hand prediction of the offset sigma at tt, with gm taken from the operating point
     # (pair 13.0 uS, load 9.0 uS, gain 1.45, unit 6 nA):
-    #   input pair 16/2 um     1.41 * 2.2 mV um / sqrt(32 um2)            0.55 mV
-    #   loads 2/8 um           1.41 * 3.9 mV um / sqrt(16 um2) / 1.45     0.95 mV
-    #   trim DAC, 63 units     2.2 nA of differential current / 13.0 uS   0.17 mV
-    #   latch, referred        3.6 mV at the latch (pair 2.5, cross-coupled devices about 2.6) / 1.45   2.5 mV
-    #   sum                                                               2.7 mV
+    #   input pair 16/2 um     1.41 * 2.2 mV um / sqrt(32 um2)                    0.55 mV
+    #   loads 2/8 um           1.41 * 3.9 mV um / sqrt(16 um2) / 1.45             0.95 mV
+    #   trim DAC, 63 units     2.2 nA of differential current / 13.0 uS           0.17 mV
+    #   latch, referred        2.6 mV at its input / 1.45                         1.8 mV
+    #     (pair 8/0.5 um 1.6 mV, cross-coupled 2/0.3 um and 2/0.5 um 4.0 and 5.5 mV, taken at 0.3)
+    #   sum                                                                       2.1 mV
     print(f"offset_before_trim_mv = {middle:.4f}")
     print(f"threshold_top_mv = {top:.4f}")
     print(f"threshold_bottom_mv = {bottom:.4f}")

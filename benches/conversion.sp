@@ -6,10 +6,11 @@ rotsar conversion, whole converter with the SAR engine from reset through calibr
 .param period={1/600k}
 
 * SUPPLIES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vdd}
-Vvref vref 0 {vref}
-Ibias ibias 0 200n
+* Supplies and bias ramp up from zero in 100 ns, so the run starts from a consistent power-up state.
+Vavdd avdd 0 PWL(0 0 100n {vdd})
+Vdvdd dvdd 0 PWL(0 0 100n {vdd})
+Vvref vref 0 PWL(0 0 100n {vref})
+Ibias ibias 0 PWL(0 0 100n 200n)
 
 * CLOCK AND RESET
 * The first edge comes half a period after power-up, once the start-up transient has settled. Reset

@@ -4,10 +4,11 @@ rotsar idle power, whole converter with the clock stopped and reset held
 .include $ROOT/benches/rotsar_logic.inc
 
 * SUPPLIES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vdd}
-Vvref vref 0 {vref}
-Ibias ibias 0 200n
+* Supplies and bias ramp up from zero in 100 ns, so the run starts from a consistent power-up state.
+Vavdd avdd 0 PWL(0 0 100n {vdd})
+Vdvdd dvdd 0 PWL(0 0 100n {vdd})
+Vvref vref 0 PWL(0 0 100n {vref})
+Ibias ibias 0 PWL(0 0 100n 200n)
 
 * CLOCK STOPPED, RESET HELD
 Vclk clk 0 0

@@ -1,6 +1,6 @@
 * sample_hold: bootstrapped tracking and 16 us hold of both arrays through a conversion
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/rotsar_comparator.spice
 
 * SUPPLIES
 Vavdd avdd 0 {vdd}
@@ -20,8 +20,8 @@ Vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 3.8333u {vdd} 3.8353u 0)
 Xsample sample sample_in dvdd 0 sg13g2_buf_1
 
 * BIT DRIVE OF A +0.72 V CONVERSION
-* With the comparator load the array converts +0.72 V to 998, which switches p8
-* to p4, then n3 n2, then p1 p0 on the rising edges of cycles 2 to 10. Every
+* The bits of code 998, next to a +0.72 V conversion, switch p8 to p4, then n3 n2,
+* then p1 p0 on the rising edges of cycles 2 to 10. Every
 * bottom plate returns to vref at 19.833 us, so by charge conservation the plates
 * come back to their sampled levels less the droop.
 .param period=1.6667u open=3.8333u back=19.8333u
@@ -44,6 +44,7 @@ Xbn2 n2 n2_in dvdd 0 sg13g2_buf_1
 Xbp1 p1 p1_in dvdd 0 sg13g2_buf_1
 Xbp0 p0 p0_in dvdd 0 sg13g2_buf_1
 Xblow low 0 dvdd 0 sg13g2_buf_1
+Xbhigh high dvdd dvdd 0 sg13g2_buf_1
 
 * SWITCHES AND ARRAYS
 Xswitchp vip topp sample avdd 0 rotsar_bootstrap
@@ -51,14 +52,15 @@ Xswitchn vin topn sample avdd 0 rotsar_bootstrap
 Xarrayp topp p8 p7 p6 p5 p4 low low p1 p0 vref 0 rotsar_cdac
 Xarrayn topn low low low low low n3 n2 low low vref 0 rotsar_cdac
 
-* COMPARATOR INPUT LOAD
-Xloadp topp 0 cparasitic c=100f
-Xloadn topn 0 cparasitic c=100f
+* COMPARATOR, IDLE
+* Its input pair and open short load the plates as between decisions, with the
+* preamplifier off and the latch in reset.
+Ibias ibias 0 200n
+Xbias ibias vbp avdd avdd 0 rotsar_bias
+Xcomparator topp topn low low high high low low low low low low vbp cmp valid avdd 0 rotsar_comparator
 
-* The default gmin of 1e-12 S drains about 0.4 nA from a floating plate of 512
-* cap_cmim, so it is lowered here. The 55 mOhm series resistor of each unit still
-* leaves a numerical drift near 10 uV/us on one plate, which hold_droop_mv includes.
-.option gmin=1e-15
+* The 55 mOhm series resistor of each cap_cmim leaves a numerical drift near
+* 10 uV/us on one plate, which hold_droop_mv includes.
 
 .save v(topp) v(topn) v(sourcep) v(sourcen)
 .tran 2n 20.1u

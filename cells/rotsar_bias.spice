@@ -1,4 +1,3 @@
-* Bias diode that turns the bench current into the PMOS gate voltage vbp.
 .subckt rotsar_bias ibias vbp en avdd avss
 
 * ENABLE

@@ -1,5 +1,3 @@
-* Bootstrapped thick-oxide sampling switch, sample high tracks vin onto vout.
-
 .subckt rotsar_bootstrap vin vout sample avdd avss
 
 * SAMPLE INVERSE

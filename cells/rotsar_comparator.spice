@@ -1,4 +1,3 @@
-* Comparator made of the preamplifier, the trim DAC into its loads and the latch.
 .subckt rotsar_comparator vip vin cal_short pre_en latch_clk trim5 trim4 trim3 trim2 trim1 trim0 half vbp
 + cmp valid avdd avss
 Xpreamp vip vin outp outn pre_en cal_short vbp avdd avss rotsar_preamp

@@ -1,4 +1,3 @@
-* PMOS-input StrongARM latch with a NOR SR latch on its outputs and a settled-decision flag.
 .subckt rotsar_latch inp inn clk cmp valid avdd avss
 
 * CLOCK BUFFER

@@ -1,4 +1,3 @@
-* PMOS-input preamplifier near weak inversion on long-channel NMOS diode loads.
 .subckt rotsar_preamp vip vin outp outn en cal_short vbp avdd avss
 
 * ENABLE

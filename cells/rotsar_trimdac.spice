@@ -1,4 +1,3 @@
-* Binary current trim into the preamplifier loads, 63 unit sources of about 6 nA mirrored from vbp.
 .subckt rotsar_trimdac trim5 trim4 trim3 trim2 trim1 trim0 half en vbp outp outn avdd avss
 
 * ENABLE

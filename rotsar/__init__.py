@@ -1,1 +1,0 @@
-"""Measurement and bench scripts of the rotsar converter."""

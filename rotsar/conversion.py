@@ -1,5 +1,3 @@
-"""Code error and analog power of the whole-converter run."""
-
 import re
 import sys
 from dataclasses import dataclass

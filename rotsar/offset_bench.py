@@ -1,5 +1,3 @@
-"""Comparator offset before trim and trim span, one mismatch sample per run."""
-
 import sys
 
 from rotsar import spice, threshold

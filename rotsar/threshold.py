@@ -1,15 +1,3 @@
-"""Comparator threshold by a binary search of the differential input.
-
-    thresholds(searches, name="threshold", steps=11, span=0.064) -> list of float, in mV
-    find_threshold(code, half=False, common_mode=0.45, name="threshold", steps=11, span=0.064)
-        -> float, in mV
-
-Every search is a Search(code, half, common_mode), with the trim code 0 to 63, half as a bool and
-the input common mode in volts. All searches of one call run in one ngspice process, so they share
-the mismatch sample of the run. Both functions must run inside a signoff command bench whose cells
-are rotsar_preamp, rotsar_trimdac, rotsar_latch and rotsar_bias.
-"""
-
 import re
 from dataclasses import dataclass
 from pathlib import Path

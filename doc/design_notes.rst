@@ -1,0 +1,99 @@
+Design notes
+============
+
+These notes keep each design failure met while building the first cut, with its cause and fix, and the
+places where the design differs from the plan.
+
+Changes from the plan
+---------------------
+
+- valid is not the OR of the StrongARM outputs. Two outputs rising together during evaluation could assert
+  an OR before the decision has settled (second review of the plan, case 3), so valid is asserted only when
+  one output is high and the other low.
+- The engine releases reset through a two-flop synchroniser, so calibration starts on the second rising
+  clock edge after rst_n rises.
+
+Failures and fixes
+------------------
+
+Conversion bench
+~~~~~~~~~~~~~~~~
+
+- The operating point of the whole converter failed (gmin and source stepping both failed). The top plates
+  float in hold, and the engine's outputs are all low before its first event, so the point has no unique
+  answer. The bench now starts from zero node voltages (uic), as at power-up, and reset covers the start.
+- The engine counted extra clock cycles, so conversions lasted 8 to 11 cycles. The clock bridge had separate
+  low and high thresholds, and each edge passed through the unknown state, which Verilog counts as a second
+  posedge. The clock bridge now has one threshold at half supply.
+- With that bridge the co-simulation stopped with a time reversal in the Icarus shim at 2.7 ns. The first
+  clock edge fell inside the start-up transient, where ngspice rejected a time step after the engine had
+  already seen the edge. The first clock edge now comes half a period after power-up.
+- The post script found the eighth done pulse cut off at the end of the run. The stop time now leaves a
+  full cycle after the last pulse.
+
+Sampling switch and arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The sampling switch was slow to turn off. At the start of hold the falling gate kicked the control node of
+  the PMOS that connects the boost capacitor to the gate down to -0.46 V, so that PMOS kept fighting the
+  pull-down and the gate hung near 70 mV for about 100 ns at ss_cold. The gate pull-down was made twice the
+  width of that PMOS and the pull-up on its control node was strengthened, so the gate is off within 3 ns
+  at every corner.
+- The first hold droop at tt read 0.33 mV. ngspice's default gmin of 1e-12 S on every cap_cmim inner node
+  drained about 0.4 nA from the floating plate. The sign-off options now set gmin to 1e-15.
+- A floating plate still drifts 10 to 16 uV/us in simulation. The 55 mOhm series resistor of each cap_cmim
+  makes the matrix of 512 units badly conditioned, which a 100 Ohm resistor in a scratch run confirmed.
+  Tighter tolerances, KLU and trap did not remove it. It stays inside hold_droop_mv, below 0.06 mV.
+- The arrays carry 5.4% of top-plate parasitic with the comparator's input (71 fF of wiring, about 100 fF of
+  comparator and 6 fF of switch junction), so the LSB is 1.48 mV and the full scale is about +-0.76 V
+  instead of +-0.8 V. The levels of +-0.72 V stay inside it, and the endpoint fit takes out the gain. The
+  full scale is listed in signoff/pending.
+
+Comparator
+~~~~~~~~~~
+
+- The first trim span was +-45 mV with 1.44 mV steps, too coarse for the 1.5 mV residual, because each
+  unit carried 9 nA. The units are now 0.4/4 um at about 6 nA.
+- The span changed by 1.8 times from ss_cold to ff_hot, because the 0.4 um units and the 2 um fingers of
+  the bias diode follow different narrow-width behaviour. The diode and the tail now use 0.4 um fingers as
+  well, which gives 27 to 35 mV.
+- The offset sigma was 7.7 mV at ff_hot, because the latch reset devices fought the tail during the 2 ns
+  clock edge. A local two-inverter clock buffer, a weaker tail, an 8/0.5 um latch input pair and 2/0.5 um
+  cross-coupled NMOS brought it to about 2 mV.
+- A thin-oxide NMOS input short leaked 0.3 to 0.6 nA at ff_hot at any length. The short is now a 10/0.5 um
+  PMOS whose gate sits at avdd when off, about 180 kOhm when on at ss_cold.
+- The preamplifier noise was 328 uV at ff_hot with 110 fF per output. 150 fF per output brings it to
+  276 uV.
+- Comparator benches stopped with 'timestep too small', once on the plates and once on ibias. The first came
+  from the series resistor of cap_cmim in the bench's stand-in arrays, so those benches load the comparator
+  with plain 3.2 pF capacitors. The second was fixed by a 20 fF wire load on the ibias pin.
+- A threshold trial took 2.4 s, because alterparam followed by reset parses the netlist again. alter on the
+  PWL sources keeps the mismatch sample and brought a trial to 0.87 s.
+
+SAR engine and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The half unit lands on outp, the same way as a set bit, so the search stopped half a step low and left up
+  to 1.5 steps of residual. During the search the engine drives the trim lines with the candidate minus one
+  while half is high, which equals half a unit on outn, so the search rounds.
+- The engine stepped twice on one clock edge, as in the conversion bench above, which moved cal_done a
+  period early and skipped a trim bit. The calibration bench now fails unless cal_done rises at exactly 21
+  periods.
+- The calibration bench and its threshold search run in two ngspice processes, which drew different
+  mismatch samples once the stand-in arrays changed, because mismatch is drawn in instance order. The bias
+  and the comparator now come first in both decks, and the bench compares the drawn w and l of all 104 bias
+  and comparator transistors between the two processes and fails on any difference.
+
+Budgets not met
+---------------
+
+These are design targets of the plan, not limits of the specification. Each is listed in signoff/pending.
+
+- Latch power is about 0.145 uW at tt against 0.05 uW. The preamplifier and trim DAC draw 0.78 uW at 56%
+  enable duty against 0.87 uW, and the whole converter stays near 1 uW.
+- The input pair's Vsd at 0.05 V common mode clears its saturation voltage by 18 mV at ff, 1.08 V, 70 C and
+  by -12 mV at sf, 70 C, against 50 mV. The gain moves by only 1.3% between 0.45 V and 0.05 V there, and
+  offset_shift stays within one search step.
+- The plate leakage at ff_hot is about 130 pA at 0.05 V, of which 17 pA is the short and about 50 pA gate
+  tunnelling in the 32 um2 thin-oxide input pair. That is about 0.65 mV of droop on one plate over 16 us,
+  against 0.4 mV. sample_hold does not yet include the comparator.

@@ -3,9 +3,11 @@
 .include $ROOT/cells/rotsar_comparator.spice
 
 * SUPPLIES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vdd}
-Vref vref 0 {vref}
+* Supplies and bias ramp up from zero in 100 ns. The held plates give an operating point no unique
+* answer, so the run starts at power-up instead.
+Vavdd avdd 0 PWL(0 0 100n {vdd})
+Vdvdd dvdd 0 PWL(0 0 100n {vdd})
+Vref vref 0 PWL(0 0 100n {vref})
 
 * INPUT THROUGH 1 KOHM
 Vinp sourcep 0 {vcm+0.36}
@@ -55,7 +57,7 @@ Xarrayn topn low low low low low n3 n2 low low vref 0 rotsar_cdac
 * COMPARATOR, IDLE
 * Its input pair and open short load the plates as between decisions, with the
 * preamplifier off and the latch in reset.
-Ibias ibias 0 200n
+Ibias ibias 0 PWL(0 0 100n 200n)
 Xbias ibias vbp avdd avdd 0 rotsar_bias
 Xcomparator topp topn low low high high low low low low low low vbp cmp valid avdd 0 rotsar_comparator
 
@@ -63,7 +65,7 @@ Xcomparator topp topn low low high high low low low low low low vbp cmp valid av
 * 10 uV/us on one plate, which hold_droop_mv includes.
 
 .save v(topp) v(topn) v(sourcep) v(sourcen)
-.tran 2n 20.1u
+.tran 2n 20.1u uic
 
 .meas tran tracked find par('v(topp)-v(topn)') at=3.83u
 .meas tran applied find par('v(sourcep)-v(sourcen)') at=3.83u

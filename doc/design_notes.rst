@@ -30,6 +30,10 @@ Conversion bench
   already seen the edge. The first clock edge now comes half a period after power-up.
 - The post script found the eighth done pulse cut off at the end of the run. The stop time now leaves a
   full cycle after the last pulse.
+- At ff_hot the power-up start failed at its first time point, with every supply stepping to its full value
+  at once. The supplies, the reference and the bias current now ramp up from zero in 100 ns.
+- sample_hold lost its operating point once the idle comparator replaced the plain plate load, for the same
+  reason as the conversion bench, and now starts at power-up in the same way.
 
 Sampling switch and arrays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -79,6 +83,9 @@ SAR engine and calibration
 - The engine stepped twice on one clock edge, as in the conversion bench above, which moved cal_done a
   period early and skipped a trim bit. The calibration bench now fails unless cal_done rises at exactly 21
   periods.
+- In a clean clone under a folder with capitals the engine could not be loaded, because ngspice lowercases
+  the string parameters of a model, sim_args among them. The calibration bench links the engine into its
+  run folder and names it relative to that folder, as signoff does for its own decks.
 - The calibration bench and its threshold search run in two ngspice processes, which drew different
   mismatch samples once the stand-in arrays changed, because mismatch is drawn in instance order. The bias
   and the comparator now come first in both decks, and the bench compares the drawn w and l of all 104 bias

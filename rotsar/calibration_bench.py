@@ -24,7 +24,13 @@ def logic_include():
     engine = ROOT / "build" / "rotsar_sar.vvp"
     if not engine.is_file():
         raise ReadError(f"{engine} is missing; run make first")
-    return text.replace("$ROOT", str(ROOT))
+
+    # ngspice lowercases the string parameters of a model, so a project path with capitals can't be
+    # opened. The engine is linked into the run folder and named relative to it.
+    link = Path(spice.environment("SIGNOFF_DIR")) / "rotsar_sar.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(engine)
+    return text.replace("$ROOT/build/rotsar_sar.vvp", "./rotsar_sar.vvp")
 
 
 def deck(supply):

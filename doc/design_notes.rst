@@ -13,6 +13,17 @@ Changes from the plan
 - The engine releases reset through a two-flop synchroniser, so calibration starts on the second rising
   clock edge after rst_n rises.
 
+Input pair length
+-----------------
+
+The Pelgrom sum of the plan, L_in = L_load (A_vt,p / A_vt,n) sqrt(mu_p I_in / (mu_n I_load)), gives about
+1.67 um with the kit's coefficients (2.2 and 3.9 mV um), mu_p/mu_n of about 0.19 from linear-region
+currents and a current ratio of 0.49/0.68. Because the pair sits in moderate inversion, the sum was also
+evaluated with gm from the simulator at W = 16 um, which gives a flat minimum of 1.10 mV at 2 um (1.17,
+1.11, 1.10, 1.12, 1.17 and 1.27 mV for L of 1, 1.5, 2, 3, 4 and 6 um), so the pair is 16/2 um. The hand
+prediction of the whole offset sigma at tt is 2.1 mV (pair 0.55, loads 0.95, trim DAC 0.17 and the latch
+1.8 mV referred through a gain of 1.45), against 1.40 mV from comparator_offset.
+
 Failures and fixes
 ------------------
 
@@ -101,6 +112,17 @@ These are design targets of the plan, not limits of the specification. Each is l
 - The input pair's Vsd at 0.05 V common mode clears its saturation voltage by 18 mV at ff, 1.08 V, 70 C and
   by -12 mV at sf, 70 C, against 50 mV. The gain moves by only 1.3% between 0.45 V and 0.05 V there, and
   offset_shift stays within one search step.
+- The residual offset after calibration reaches 0.97 mV at tt and ff_hot in the CI run, against 0.9 mV.
+  The limit of the specification is 1.5 mV.
 - The plate leakage at ff_hot is about 130 pA at 0.05 V, of which 17 pA is the short and about 50 pA gate
   tunnelling in the 32 um2 thin-oxide input pair. That is about 0.65 mV of droop on one plate over 16 us,
   against 0.4 mV. sample_hold does not yet include the comparator.
+
+Run times
+---------
+
+The CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1336 s wall and
+173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90 runs, then comparator_offset at
+506 s. One calibration sample takes about 73 s and one comparator_offset sample 30 to 36 s on one core. One
+converter corner takes 375 to 387 s in that run, with the three corners side by side, and 426 s alone at
+tt in signoff sim.

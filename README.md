@@ -18,37 +18,39 @@ cancelled before the first sample.
 
 ## Results
 
-All figures come from the schematic (transistor level with estimated wire loads). No block is drawn
-yet, so no figure comes from an extracted layout, and the model is not built. The run that made each figure
-is named in the last column; signoff sim runs were made one bench at a time on 2026-12-25, and the sign-off
-run is the CI run recorded in doc/design_notes.rst.
+All figures come from the schematic (transistor level with junction areas and estimated wire loads). No
+block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Unless the
+last column says otherwise, a figure comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone,
+`signoff run signoff/rotsar.toml`, verdict SIGNOFF OPEN with only the unbuilt rows open).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| conversion code error after endpoint fit | 2 LSB | 0.08 | 0.52 | 0.52 | signoff sim conversion |
-| analog power at 50 kS/s | 3 uW (stretch 2) | 0.99 | 0.88 | 1.20 | signoff sim conversion |
-| comparator offset before trim, sigma of 30 | 5 mV | 1.40 | 1.13 | 2.06 | signoff sim comparator_offset |
-| trim span up, smallest of 30 | 20 mV | 29.1 | 26.9 | 32.5 | signoff sim comparator_offset |
-| trim span down, smallest of 30 | 20 mV | 30.1 | 28.0 | 33.6 | signoff sim comparator_offset |
-| residual offset after calibration, largest of 30 | 1.5 mV | 0.66 | 0.91 | 0.66 | signoff sim calibration |
-| decision time at 1 mV overdrive | 400 ns at ss_cold | 2.9 | 4.2 | 2.5 | signoff sim decision |
-| preamplifier noise, estimate from .noise | 400 uV | 251 | 232 | 276 | signoff sim preamp_noise |
+| conversion code error after endpoint fit | 2 LSB | 0.08 | 0.52 | 0.52 | CI |
+| analog power at 50 kS/s | 3 uW (stretch 2) | 0.99 | 0.88 | 1.20 | tt from CI, the others from signoff sim conversion |
+| comparator offset before trim, sigma of 30 | 5 mV | 1.40 | 1.13 | 2.06 | CI |
+| trim span up, smallest of 30 | 20 mV | 29.1 | 26.9 | 32.5 | CI |
+| trim span down, smallest of 30 | 20 mV | 30.1 | 28.0 | 33.6 | CI |
+| residual offset after calibration, largest of 30 | 1.5 mV | 0.97 | 0.41 | 0.97 | CI |
+| decision time at 1 mV overdrive | 400 ns at ss_cold | 2.9 | 4.2 | 2.5 | ss_cold from CI, the others from signoff sim decision |
+| preamplifier noise, estimate from .noise | 400 uV | 251 | 232 | 276 | CI |
 | model SNDR | 57 dB (stretch 59) | not built | | | |
 
 Our own rows, from the plan's budgets and its review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| offset shift from 0.45 V to 0.05 V common mode, largest of 30 | 0.6 mV | 0.06 | 0.06 | 0.06 | signoff sim calibration |
-| decisions lost in latch reset, four clocks | 0 | 0 | 0 | 0 | signoff sim latch_hold |
-| differential hold droop over 16 us | 0.4 mV | | | 0.012 | signoff sim sample_hold |
-| idle power, clock stopped and reset held | 0.3 uW | 0.24 | | | signoff sim idle_power |
+| offset shift from 0.45 V to 0.05 V common mode, largest of 30 | 0.6 mV | 0.06 | 0.06 | 0.06 | CI |
+| decisions lost in latch reset, four clocks | 0 | 0 | 0 | 0 | CI |
+| differential hold droop over 16 us | 0.4 mV | 0.005 | 0.088 | 0.018 | CI |
+| idle power, clock stopped and reset held | 0.3 uW | 0.24 | | | CI |
 
-The hand prediction of the offset sigma before trim at tt is 2.1 mV (input pair 0.55 mV, loads 0.95 mV,
-trim DAC 0.17 mV and the latch 1.8 mV referred through a preamplifier gain of 1.45), against 1.40 mV
-measured. It uses the kit's mismatch coefficients, which are not yet fitted again from our own runs. The
-preamplifier noise is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-preamplifier's DC gain beside it is 1.42 to 1.43. Every figure not met or not built yet is in
+The residual offset is taken as the larger of the thresholds at 0.45 V and 0.05 V input common mode after
+the start-up search. The threshold search resolves 0.0625 mV, so an offset shift of 0 means less than one
+step. The hand prediction of the offset sigma before trim at tt is 2.1 mV (input pair 0.55 mV, loads
+0.95 mV, trim DAC 0.17 mV and the latch 1.8 mV referred through a preamplifier gain of 1.45), against
+1.40 mV measured. It uses the kit's mismatch coefficients, which are not yet fitted again from our own runs.
+The preamplifier noise is an estimate from .noise, because ngspice has no periodic noise analysis, and the
+preamplifier's DC gain beside it is 1.42 to 1.43. Every figure not met and every part not built yet is in
 signoff/pending.
 
 ## Using it

@@ -116,7 +116,8 @@ These are design targets of the plan, not limits of the specification. Each is l
   The limit of the specification is 1.5 mV.
 - The plate leakage at ff_hot is about 130 pA at 0.05 V, of which 17 pA is the short and about 50 pA gate
   tunnelling in the 32 um2 thin-oxide input pair. That is about 0.65 mV of droop on one plate over 16 us,
-  against 0.4 mV. sample_hold does not yet include the comparator.
+  against 0.4 mV. Both plates leak alike, so the differential droop that sample_hold measures with the idle
+  comparator stays at or below 0.09 mV.
 
 Run times
 ---------

@@ -3,10 +3,13 @@
 * ENABLE
 Xen_p en_b en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xen_n en_b en avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-Xswitch tail_top en_b avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.9u pd=6.9u ; a few mV at 1 uA
+* The switch sits at the tail's drain, so the tail's gate and source never move and vbp is not kicked
+* when the preamplifier starts. A source switch lifted vbp by 25 mV and halved the tail current for the
+* first 200 ns at ss_cold.
+Xswitch tail en_b tail_drain avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.9u pd=6.9u ; a few mV at 1 uA
 
 * TAIL
-Xtail tail vbp tail_top avdd sg13_lv_pmos w=66u l=4u ng=165 as=9.96p ad=9.96p ps=116u pd=116u ; five bias diodes in 0.4 um fingers, 1 uA
+Xtail tail_drain vbp avdd avdd sg13_lv_pmos w=66u l=4u ng=165 as=9.96p ad=9.96p ps=116u pd=116u ; five bias diodes in 0.4 um fingers, 1 uA
 
 * INPUT PAIR
 * The n-well is on avdd, so the body effect raises Vsg and keeps the pair saturated at 0.05 V common mode.
@@ -22,6 +25,17 @@ Xcap_p outp avss cap_cmim w=10u l=10u ; 150 fF, sets the noise bandwidth
 Xcap_n outn avss cap_cmim w=10u l=10u
 Xwire_p outp avss cparasitic c=10f
 Xwire_n outn avss cparasitic c=10f
+
+* EQUALISER
+* The outputs are shorted while the preamplifier is off and for about 15 ns after it starts, so each
+* comparison starts from zero and the plates can settle after the array switches. Released with the enable,
+* the 0.8 V step of a full-scale plate swing drove the outputs 40 mV the wrong way at ss_cold.
+Xequal outp equalise outn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xlate_p en_late en_b avdd avdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; weak, slow rise
+Xlate_n en_late en_b avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; fast fall, shorts at once
+Xlate_c en_late avss cap_cmim w=5u l=5u ; 37 fF, 15 ns at ss_cold
+Xequal_p equalise en_late avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xequal_n equalise en_late avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * INPUT SHORT
 * A PMOS whose gate sits at avdd in a conversion is held off by 0.5 V or more of negative Vsg, so only

@@ -3,7 +3,10 @@
 * ENABLE
 Xen_p en_b en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xen_n en_b en avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-Xswitch unit_top en_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; common source of every unit
+* Series switches at the outputs, so the unit gates and sources never move when the preamplifier
+* starts, as for the tail.
+Xswitch_p outp en_b steer_p avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xswitch_n outn en_b steer_n avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * BIT INVERTERS
 Xtrim5_p trim5_b trim5 avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -24,30 +27,30 @@ Xhalf_n half_b half avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.0
 * UNIT SOURCES
 * One finger of 0.4/4 um is one unit, a 33rd of the bias diode, 1.6 um2 for matching.
 * Each group is one device with a finger per unit, so its mismatch is that of the group's whole area.
-Xunit5 group5 vbp unit_top avdd sg13_lv_pmos w=12.8u l=4u ng=32 as=1.98p ad=1.98p ps=23.1u pd=23.1u
-Xunit4 group4 vbp unit_top avdd sg13_lv_pmos w=6.4u l=4u ng=16 as=1.02p ad=1.02p ps=11.9u pd=11.9u
-Xunit3 group3 vbp unit_top avdd sg13_lv_pmos w=3.2u l=4u ng=8 as=0.54p ad=0.54p ps=6.3u pd=6.3u
-Xunit2 group2 vbp unit_top avdd sg13_lv_pmos w=1.6u l=4u ng=4 as=0.3p ad=0.3p ps=3.5u pd=3.5u
-Xunit1 group1 vbp unit_top avdd sg13_lv_pmos w=0.8u l=4u ng=2 as=0.18p ad=0.18p ps=2.1u pd=2.1u
-Xunit0 group0 vbp unit_top avdd sg13_lv_pmos w=0.4u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xunit_half group_half vbp unit_top avdd sg13_lv_pmos w=0.4u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xunit5 group5 vbp avdd avdd sg13_lv_pmos w=12.8u l=4u ng=32 as=1.98p ad=1.98p ps=23.1u pd=23.1u
+Xunit4 group4 vbp avdd avdd sg13_lv_pmos w=6.4u l=4u ng=16 as=1.02p ad=1.02p ps=11.9u pd=11.9u
+Xunit3 group3 vbp avdd avdd sg13_lv_pmos w=3.2u l=4u ng=8 as=0.54p ad=0.54p ps=6.3u pd=6.3u
+Xunit2 group2 vbp avdd avdd sg13_lv_pmos w=1.6u l=4u ng=4 as=0.3p ad=0.3p ps=3.5u pd=3.5u
+Xunit1 group1 vbp avdd avdd sg13_lv_pmos w=0.8u l=4u ng=2 as=0.18p ad=0.18p ps=2.1u pd=2.1u
+Xunit0 group0 vbp avdd avdd sg13_lv_pmos w=0.4u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xunit_half group_half vbp avdd avdd sg13_lv_pmos w=0.4u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * STEERING
 * A HIGH bit sends its group into the outp load, which raises outp and pushes cmp towards 1,
 * so the threshold moves negative as the code rises (code 63 lowest, code 0 highest).
-Xsteer5_p outp trim5_b group5 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer5_n outn trim5 group5 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer4_p outp trim4_b group4 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer4_n outn trim4 group4 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer3_p outp trim3_b group3 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer3_n outn trim3 group3 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer2_p outp trim2_b group2 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer2_n outn trim2 group2 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer1_p outp trim1_b group1 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer1_n outn trim1 group1 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer0_p outp trim0_b group0 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xsteer0_n outn trim0 group0 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer5_p steer_p trim5_b group5 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer5_n steer_n trim5 group5 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer4_p steer_p trim4_b group4 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer4_n steer_n trim4 group4 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer3_p steer_p trim3_b group3 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer3_n steer_n trim3 group3 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer2_p steer_p trim2_b group2 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer2_n steer_n trim2 group2 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer1_p steer_p trim1_b group1 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer1_n steer_n trim1 group1 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer0_p steer_p trim0_b group0 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer0_n steer_n trim0 group0 avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * The half unit has no outn path and simply stops when half is LOW.
-Xsteer_half outp half_b group_half avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xsteer_half steer_p half_b group_half avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 .ends rotsar_trimdac

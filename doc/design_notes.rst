@@ -102,6 +102,41 @@ SAR engine and calibration
   and the comparator now come first in both decks, and the bench compares the drawn w and l of all 104 bias
   and comparator transistors between the two processes and fails on any difference.
 
+Comparator speed and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Counted from the start of the comparison after a full-scale decision of the other sign, the first cut
+  needed 378 ns at ss_cold (signoff sim decision, 2026-12-25), against a target of 100 ns. Three causes
+  showed in the waveforms. The outputs kept 9 to 30 mV of the old decision while the preamplifier was off.
+  The source switches of the tail and the trim units lifted vbp by 25 mV when they closed, which halved the
+  tail current for about 200 ns while the 500 ns time constant of the bias line recovered. The plates took
+  10 ns to follow the 0.8 V input step, and the pair, already on, drove the outputs 40 mV the wrong way.
+- Fixes: the tail switch moved to the tail's drain and the trim DAC got two series switches at its outputs,
+  so no gate or source of a mirror moves when the preamplifier starts (vbp now dips by 11 to 18 mV and the
+  tail and trim currents move together). An NMOS equaliser shorts the outputs while the preamplifier is off
+  and for about 15 ns after it starts, released by a slow inverter. An equaliser driven by the enable alone
+  gave 215 ns, and with both fixes the comparator needs 68 to 79 ns at ss_cold. A 1 pF capacitor on vbp was
+  tried as well, and it only slowed the recovery of the bias line.
+- A scratch copy with ten times the output capacitance reads 385 ns at ss_cold, still inside the 400 ns
+  row because the equaliser's fixed hold is a smaller share of the longer settling. Twenty times reads
+  731 ns and misses the row, so the row does see the preamplifier's speed.
+- The latch's integration window is only 0.5 ns at ff_hot, because the stack nodes carry a few femtofarads,
+  and its noise at the preamplifier input was 330 uV there, 431 uV with the preamplifier (row 450 uV).
+  20 fF of cap_cmim on each stack node lengthens the window to 0.9 ns at ff_hot and 2.8 ns at ss_cold. The
+  latch's own time to valid grew from 3.9 to 5.9 ns at ss_cold.
+
+Benches
+~~~~~~~
+
+- The first decision deck restricted the saved vectors before its operating point, so avdd and the source
+  voltages were missing, and its meas lines used vector names where ngspice wants numbers. The saves now
+  follow the operating point and every time is substituted with $&.
+- The threshold deck drives its controls through sg13g2 buffers, which the command bench's netlist does not
+  hold, so the size check failed with an unknown subcircuit. Both decks now include the kit's standard cells.
+- Driven as in a conversion, a threshold trial took 2.4 s with a 10 ns step limit. A 40 ns limit gives the
+  same decisions in 1.5 s, and a 20 ns limit in the calibration run took it from 74 to 54 s, with the same
+  trim lines to 1 uV.
+
 Budgets not met
 ---------------
 

@@ -89,3 +89,97 @@ written, and the plan or the design now carries its fix. No limit was eased.
      - valid only when one output is high and the other low, with gate thresholds clear of the plateau; the
        decision is timed to the later of valid and the last cmp transition
      - decision and latch_hold benches
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist and bench by bench, with cases run on the comparator cells and on
+the engine in Icarus. The circuits held every binding row, but several benches did not measure what their
+rows claimed. A later reading of the revised plan added R17 to R21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The decision bench let the preamplifier settle for 833 ns and timed only the latch (2.5 to 4.2 ns).
+       Counted from the start of the comparison after a full-scale decision of the other sign, the first cut
+       needed 378 ns at ss_cold, because the outputs kept the old decision while off and the source switches
+       kicked vbp by 25 mV.
+     - decision time read 100 times too good
+     - tail and trim switches moved to the drain side, outputs equalised while off and for about 15 ns
+       after the start, decision counted as R19 sets out
+     - decision bench at ss_cold, printing latch_ns and shortest_delay_ns beside decision_ns
+   * - R11
+     - The code error came from a line through the two end codes, which removes offset with gain, so stuck,
+       inverted, half-gain and offset converters all read 0 LSB, and a calibration that never acts passed.
+     - the main rows could not fail
+     - gain fitted alone against 511.5 + g v, slope checked against the nominal, a mismatch sample as a row
+     - conversion rows, row conversion_mismatch, tests of the post script
+   * - R12
+     - The calibration bench tied both comparator inputs to one common mode through 1 kOhm, so a short that
+       never closed still passed, and noise-free votes hid the residual under noise.
+     - a calibration fault passed
+     - search behind the sampling switches, the short and the array capacitance with 0.7 V of differential
+       input held, its sign alternating between samples
+     - calibration bench; the noisy search is not built yet (model)
+   * - R13
+     - The residual was taken with the latch clock and enables from ideal sources and a 48 ns off-time, not as
+       the engine drives them.
+     - eats the margin of offset_after_calibration
+     - every threshold search drives latch_clk, pre_en and trim through sg13g2 buffers on dvdd, with the
+       preamplifier off from each decision to the next clock rise
+     - calibration and comparator_offset benches; the neighbour thresholds are a make target
+   * - R14
+     - The hand prediction of the offset sigma (2.1 mV) disagreed with the measurement (1.40 mV) and the
+       mismatch coefficients were the kit's, not fitted.
+     - sizing rule unverified
+     - coefficients fitted from our own runs, prediction redone from them
+     - mismatch_fit make target, doc/mismatch.rst
+   * - R15
+     - The idle bench held reset from time zero with the clock stopped, so the engine's outputs sat at the
+       bridges' initial 0 V, a state the chip never has.
+     - idle figure of the wrong state
+     - a reset edge at power-up, and the run checks that sample and latch_clk sit at their reset levels
+     - idle_power bench; the Icarus reset test is not built yet
+   * - R16
+     - Only the preamplifier's noise was measured, at 0.45 V, while the latch adds its integration noise and
+       the LSBs are decided near 0.05 V.
+     - SNDR margin unmeasured
+     - comparator_noise bench at both common modes, integration capacitance added in the latch
+     - rows comparator_noise and comparator_noise_stretch
+   * - R17
+     - Thresholds at the found code and both neighbours at two common modes, driven as in a conversion, would
+       take CI past 30 minutes.
+     - CI misses its time
+     - neighbour thresholds moved to a make target, CPU time of each bench recorded
+     - run times in doc/design_notes.rst
+   * - R18
+     - A best-code row would fail a correct DAC, whose 31/32 carry mismatch moves the boundary by about
+       0.17 mV.
+     - a gate that fails good designs
+     - no best-code row, neighbour thresholds recorded once
+     - make target of the calibration work
+   * - R19
+     - With the outputs equalised a nominal comparator decides right from the first nanosecond, so a searched
+       latch delay reads the latch alone, and ten times the output capacitance still passed.
+     - decision row blind to preamplifier speed
+     - decision counted to 90% of the settled differential output plus the latch's time to valid
+     - decision bench, and a scratch copy with ten times the output capacitance, which fails it
+   * - R20
+     - A 1% trigger for more votes would never fire, and more votes would break the benches' fixed sequence
+       length.
+     - calibration fix never triggers
+     - trigger at 1 search in 3,000, sequence length defined once
+     - not built yet (the model's noisy search)
+   * - R21
+     - Against 512 + g v a perfect converter reads 0.8 to 0.9 LSB, and with a gain of 0.95 the quarter-scale
+       levels no longer straddle their transition.
+     - a correct converter near the limit fails
+     - line through code centres, levels placed from the measured transfer
+     - conversion rows, a test where a perfect converter at a gain of 0.95 reads 0.5 LSB or less

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,8 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 600e3
 RESET_RELEASE = 2.25 * PERIOD
 CAL_DONE = 21 * PERIOD  # cycle 0 starts 4 periods in, behind the reset synchroniser
+SEARCH_START = 7 * PERIOD  # the short closes at 5 periods and the first comparison starts two later
 STOP = 22 * PERIOD
 COMMON_MODES = (0.45, 0.05)
+HELD_INPUT = 0.7
+SEARCH_SPAN = 0.016  # +-16 mV in 9 trials resolves 62.5 uV
+SEARCH_STEPS = 9
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SIZE = re.compile(r"^\s*(@n\.\S+\[[wl]\])\s*=\s*(\S+)\s*$", re.M)
 
@@ -33,14 +38,13 @@ def logic_include():
     return text.replace("$ROOT/build/rotsar_sar.vvp", "./rotsar_sar.vvp")
 
 
-def deck(supply):
-    stdcells = Path(spice.environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+def deck(supply, differential):
     trims = " ".join(f"trim{bit}" for bit in range(5, -1, -1))
     dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in range(8, -1, -1))
     codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
     return "\n".join([
         f".include {ROOT / 'cells' / 'rotsar_comparator.spice'}",
-        f".include {stdcells}",
+        f".include {threshold.stdcells()}",
         logic_include(),
         f".param period={PERIOD:.6e}",
         "",
@@ -59,12 +63,21 @@ def deck(supply):
         "+ cmp valid avdd avss rotsar_comparator",
         "",
         "* INPUTS",
-        "vsource_p source_p avss {vcm}",
-        "vsource_n source_n avss {vcm}",
-        "rsource_p source_p vip 1k",
-        "rsource_n source_n vin 1k",
+        "* A large differential input is held through calibration, so the search only sees the offset",
+        "* once the sampling switches have opened and the short has equalised the plates.",
+        f"vsource_p source_p avss {{vcm + {differential / 2:g}}}",
+        f"vsource_n source_n avss {{vcm - {differential / 2:g}}}",
+        "rsource_p source_p input_p 1k",
+        "rsource_n source_n input_n 1k",
+        "Xswitch_p input_p vip sample avdd avss rotsar_bootstrap",
+        "Xswitch_n input_n vin sample avdd avss rotsar_bootstrap",
+        "",
+        "* ARRAYS",
+        "* 512 units of 6.3 fF and the 71 fF of top-plate wiring of rotsar_cdac.",
         "Xarray_p vip avss cap_cmim w=46u l=46u",
         "Xarray_n vin avss cap_cmim w=46u l=46u",
+        "Xwire_p vip avss cparasitic c=71f",
+        "Xwire_n vin avss cparasitic c=71f",
         "",
         "* CLOCK, RESET AND ENGINE",
         "vclock clk avss pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})",
@@ -74,8 +87,8 @@ def deck(supply):
         "",
         ".control",
         "set num_threads=1",
-        f"save cal_done done half cal_short avdd {trims}",
-        f"tran 5n {STOP:.6e}",
+        f"save cal_done done half cal_short avdd vip vin {trims}",
+        f"tran 20n {STOP:.6e}",
         f"meas tran cal_time when v(cal_done)={0.5 * supply:g} rise=1",
         f"let read_time = cal_time + {0.5 * PERIOD:.6e}",
         *(f"meas tran trim_level{bit} find v(trim{bit}) at=$&read_time" for bit in range(6)),
@@ -83,6 +96,9 @@ def deck(supply):
         "meas tran short_level find v(cal_short) at=$&read_time",
         "meas tran supply find v(avdd) at=$&read_time",
         "let done_peak = vecmax(v(done))",
+        f"meas tran plates_equalised find par('v(vip) - v(vin)') at={SEARCH_START - 10e-9:.6e}",
+        "let equalised_mv = 1e3 * abs(plates_equalised)",
+        "print equalised_mv",
         "print done_peak",
         *size_prints(),
         "quit",
@@ -195,25 +211,80 @@ def read_calibration(log):
     return trim_code([one(log, f"trim_level{bit}") for bit in range(5, -1, -1)], supply)
 
 
+def held_input(seed):
+    """Differential input in volts held through calibration, its sign alternating from sample to sample."""
+    try:
+        number = int(seed)
+    except ValueError as error:
+        raise ReadError(f"seed {seed!r} is not a whole number") from error
+    return HELD_INPUT if number % 2 == 0 else -HELD_INPUT
+
+
 def figures(upper, lower):
     """Residual and common-mode shift from the thresholds in mV at 0.45 V and at 0.05 V."""
     return {"offset_after_cal_mv": max(abs(upper), abs(lower)),
             "offset_shift_mv": abs(lower - upper)}
 
 
-def main():
+def neighbour_figures(below, found, above, ideal):
+    """Thresholds in mV at the found code, its neighbours and with the ideal drive, as record figures.
+
+    A HIGH trim bit lowers the threshold, so the code below has the higher threshold and both steps are
+    positive for a monotonic DAC.
+    """
+    return {"step_below_mv": below - found,
+            "step_above_mv": found - above,
+            "residual_over_half_step": abs(found) / (0.5 * min(below - found, found - above)),
+            "drive_shift_mv": found - ideal}
+
+
+def record_neighbours(code):
+    """Thresholds at 0.45 V of the found code and both neighbours, and of the found code with ideal drive."""
+    if not 0 < code < 63:
+        raise ReadError(f"code {code} has no neighbour on one side")
+    searches = [threshold.Search(candidate, False, COMMON_MODES[0]) for candidate in (code - 1, code, code + 1)]
+    below, found, above = threshold.thresholds(searches, "neighbours")
+    ideal = threshold.thresholds([threshold.Search(code, False, COMMON_MODES[0])], "ideal_drive",
+                                 drive="ideal")[0]
+    return below, found, above, ideal
+
+
+def main(arguments):
+    neighbours = arguments == ["--neighbours"]
+    if arguments and not neighbours:
+        print("usage: python3 -m rotsar.calibration_bench [--neighbours]", file=sys.stderr)
+        return 2
     try:
         supply = float(spice.environment("SIGNOFF_VDD"))
-        log = spice.run(deck(supply), "calibration")
+        differential = held_input(os.environ.get("SIGNOFF_SEED", "0"))
+        log = spice.run(deck(supply, differential), "calibration")
         code = read_calibration(log)
         size_check(log)
-        searches = [threshold.Search(code, False, common_mode) for common_mode in COMMON_MODES]
-        upper, lower = threshold.thresholds(searches, "threshold")
+        if neighbours:
+            recorded = record_neighbours(code)
+        else:
+            searches = [threshold.Search(code, False, common_mode, SEARCH_STEPS, SEARCH_SPAN)
+                        for common_mode in COMMON_MODES]
+            try:
+                upper, lower = threshold.thresholds(searches, "threshold")
+            except threshold.OutsideRange:
+                # A search that went wrong leaves a large residual, which is searched over the full range.
+                searches = [threshold.Search(code, False, common_mode) for common_mode in COMMON_MODES]
+                upper, lower = threshold.thresholds(searches, "threshold_wide")
     except (spice.SimulationError, threshold.MeasurementError, ReadError, OSError, ValueError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         return 1
 
+    print(f"held_input_v = {differential:g}")
+    print(f"equalised_mv = {one(log, 'equalised_mv'):.4f}")
     print(f"trim_code = {code}")
+    if neighbours:
+        for name, value in zip(("threshold_below_mv", "threshold_found_mv", "threshold_above_mv",
+                                "threshold_ideal_drive_mv"), recorded):
+            print(f"{name} = {value:.4f}")
+        for name, value in neighbour_figures(*recorded).items():
+            print(f"{name} = {value:.4f}")
+        return 0
     print(f"threshold_cm045_mv = {upper:.4f}")
     print(f"threshold_cm005_mv = {lower:.4f}")
     for name, value in figures(upper, lower).items():
@@ -222,4 +293,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -5,6 +5,7 @@ from rotsar.threshold import Search
 
 MIDDLE, TOP, BOTTOM = 32, 63, 0
 STEPS = 10
+END_STEPS = 7  # 1 mV is plenty against a span of 20 mV or more
 
 
 def spans(middle, top, bottom):
@@ -18,7 +19,8 @@ def spans(middle, top, bottom):
 
 def main():
     try:
-        middle, top, bottom = threshold.thresholds([Search(MIDDLE), Search(TOP), Search(BOTTOM)],
+        middle, top, bottom = threshold.thresholds([Search(MIDDLE), Search(TOP, steps=END_STEPS),
+                                                    Search(BOTTOM, steps=END_STEPS)],
                                                    name="offset", steps=STEPS)
     except (spice.SimulationError, threshold.MeasurementError) as error:
         print(f"comparator_offset: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RANGE = 0.064
 STEPS = 11
 PRESET = 0.1
+HALF_PERIOD = 0.5 / 600e3
 COMMON_TOLERANCE = 2e-3
 TRIAL = re.compile(r"^trial search=(\S+) diff=(\S+) preset=(\S+) preset_cmp=(\S+) cmp=(\S+) "
                    r"valid=(\S+) reset_valid=(\S+) supply=(\S+) common=(\S+)\s*$", re.M)
@@ -17,11 +19,17 @@ class MeasurementError(RuntimeError):
     pass
 
 
+class OutsideRange(MeasurementError):
+    pass
+
+
 @dataclass(frozen=True)
 class Search:
     code: int
     half: bool = False
     common_mode: float = 0.45
+    steps: int | None = None     # trials, when not the call's
+    span: float | None = None    # searched range +-span in volts, when not the call's
 
 
 @dataclass(frozen=True)
@@ -41,9 +49,12 @@ def trial_lines(log):
     trials = []
     for match in TRIAL.finditer(log):
         try:
-            trials.append(Trial(int(match.group(1)), *(float(field) for field in match.groups()[1:])))
+            fields = [float(field) for field in match.groups()[1:]]
+            trials.append(Trial(int(match.group(1)), *fields))
         except ValueError as error:
             raise MeasurementError(f"garbled trial line: {match.group(0)}") from error
+        if not all(math.isfinite(field) for field in fields):
+            raise MeasurementError(f"trial line with a value that is not finite: {match.group(0)}")
     return trials
 
 
@@ -70,15 +81,57 @@ def threshold_from_trials(trials, common_mode=None):
 
         (above if trial.cmp > level else below).append(trial.diff)
     if not below or not above:
-        raise MeasurementError("threshold outside the searched range")
+        raise OutsideRange("threshold outside the searched range")
     if max(below) > min(above):
         raise MeasurementError(f"cmp=0 at {max(below)} V above cmp=1 at {min(above)} V")
     return (max(below) + min(above)) / 2
 
 
-def deck(searches, steps=STEPS, span=RANGE):
+def stdcells():
+    return Path(spice.environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def controls(drive, fall, rise, trial_fall):
+    """Netlist lines that drive latch_clk, pre_en, cal_short, the trim lines and half."""
+    clock = (f"pwl(0 {{vdd}} {fall:.6e} {{vdd}} {fall + 5e-9:.6e} 0 {rise:.6e} 0 "
+             f"{rise + 5e-9:.6e} {{vdd}} {trial_fall:.6e} {{vdd}} {trial_fall + 5e-9:.6e} 0)")
+    sources = [*(f"vtrim{bit} trim{bit}_in avss 0" for bit in range(5, -1, -1)), "vhalf half_in avss 0"]
+    if drive == "conversion":
+        return ["* CONTROLS",
+                "* The engine drives latch_clk = clk and pre_en = not valid while it compares, and every control",
+                "* through an sg13g2_buf_1 on dvdd. The inverter stands for the engine's gate, so the preamplifier",
+                "* is off from each decision to the next rise, as in a conversion. The buffers come after the",
+                "* comparator, so the comparator draws the same mismatch sample as in the calibration run.",
+                f"vclock clock_in avss {clock}",
+                "xbuffer_clock latch_clk clock_in dvdd avss sg13g2_buf_1",
+                "xnot_valid valid_b valid dvdd avss sg13g2_inv_1",
+                "xbuffer_enable pre_en valid_b dvdd avss sg13g2_buf_1",
+                "xbuffer_short cal_short avss dvdd avss sg13g2_buf_1",
+                *sources,
+                *(f"xbuffer_trim{bit} trim{bit} trim{bit}_in dvdd avss sg13g2_buf_1" for bit in range(5, -1, -1)),
+                "xbuffer_half half half_in dvdd avss sg13g2_buf_1"]
+    if drive == "ideal":
+        return ["* CONTROLS",
+                "* Ideal sources with the preamplifier off for only 48 ns before the trial, as the first cut's",
+                "* threshold deck drove it. Kept for the record of how much the drive moves a threshold.",
+                f"vclock latch_clk avss {clock}",
+                f"venable pre_en avss pwl(0 {{vdd}} {rise - 48e-9:.6e} {{vdd}} {rise - 46e-9:.6e} 0 "
+                f"{rise:.6e} 0 {rise + 2e-9:.6e} {{vdd}})",
+                "vshort cal_short avss 0",
+                *sources,
+                *(f"rtrim{bit} trim{bit} trim{bit}_in 1" for bit in range(5, -1, -1)),
+                "rhalf half half_in 1"]
+    raise ValueError(f"drive {drive!r} is neither conversion nor ideal")
+
+
+def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
     """Bench text: comparator and bias, one binary search of the input per entry of searches."""
+    fall = 20e-9
+    rise = fall + HALF_PERIOD
+    trial_fall = rise + HALF_PERIOD
+    stop = trial_fall + 60e-9
     lines = [f".include {ROOT / 'cells' / 'rotsar_comparator.spice'}",
+             f".include {stdcells()}",
              "",
              "* SUPPLIES AND BIAS",
              "vavdd avdd 0 {vdd}",
@@ -88,8 +141,8 @@ def deck(searches, steps=STEPS, span=RANGE):
              "Xbias ibias vbp dvdd avdd avss rotsar_bias",
              "",
              "* INPUTS",
-             "* The preset decision is taken at 200 ns. The trial input arrives with the next clock",
-             "* rise and is decided 833 ns later, as in a conversion cycle.",
+             "* The preset is decided at the first clock fall. The trial input arrives with the next rise and",
+             "* is decided at the fall after it, as in a conversion cycle.",
              "vsource_p source_p avss pwl(0 {vcm} 1u {vcm})",
              "vsource_n source_n avss pwl(0 {vcm} 1u {vcm})",
              "rsource_p source_p vip 1k",
@@ -99,22 +152,18 @@ def deck(searches, steps=STEPS, span=RANGE):
              "carray_p vip avss 3.2p",
              "carray_n vin avss 3.2p",
              "",
-             "* CONTROLS",
-             "vclock latch_clk avss pwl(0 {vdd} 200n {vdd} 202n 0 300n 0 302n {vdd} 1135n {vdd} 1137n 0)",
-             "venable pre_en avss pwl(0 {vdd} 250n {vdd} 252n 0 300n 0 302n {vdd})",
-             "vshort cal_short avss 0",
-             *(f"vtrim{bit} trim{bit} avss 0" for bit in range(5, -1, -1)),
-             "vhalf half avss 0",
-             "",
              "Xcomparator vip vin cal_short pre_en latch_clk trim5 trim4 trim3 trim2 trim1 trim0 half vbp",
              "+ cmp valid avdd avss rotsar_comparator",
+             "",
+             *controls(drive, fall, rise, trial_fall),
              "",
              ".control",
              "set num_threads=1",
              "op",
              "let supply = v(dvdd)",
              "set level = \"$&supply\"",
-             "destroy all"]
+             "destroy all",
+             "save cmp valid avdd vip vin"]
 
     # Sources are changed by alter, never by alterparam and reset, so the netlist is parsed once.
     for index, search in enumerate(searches):
@@ -124,10 +173,10 @@ def deck(searches, steps=STEPS, span=RANGE):
                     for bit in range(6)),
                   "alter vhalf dc = " + ("$level" if search.half else "0"),
                   f"let common_mode = {search.common_mode:g}",
-                  f"set low = {-span:g}",
-                  f"set high = {span:g}",
+                  f"set low = {-(search.span or span):g}",
+                  f"set high = {search.span or span:g}",
                   "set step = 0",
-                  f"while $step < {steps}",
+                  f"while $step lt {search.steps or steps}",
                   "  let mid = ($low + $high) / 2",
                   "  set mid = \"$&mid\"",
                   f"  let preset = {PRESET:g} * (2 * (mid lt 0) - 1)",
@@ -140,20 +189,20 @@ def deck(searches, steps=STEPS, span=RANGE):
                   "  set level_n = \"$&level_n\"",
                   "  set trial_p = \"$&trial_p\"",
                   "  set trial_n = \"$&trial_n\"",
-                  "  alter vsource_p pwl = [ 0 $level_p 3e-7 $level_p 3.02e-7 $trial_p ]",
-                  "  alter vsource_n pwl = [ 0 $level_n 3e-7 $level_n 3.02e-7 $trial_n ]",
-                  "  tran 10n 1.4u",
-                  "  meas tran preset_cmp find v(cmp) at=290n",
-                  "  meas tran reset_valid find v(valid) at=1.12u",
-                  "  meas tran trial_cmp find v(cmp) at=1.4u",
-                  "  meas tran trial_valid find v(valid) at=1.4u",
-                  "  meas tran supply find v(avdd) at=1.4u",
-                  "  meas tran plate_p find v(vip) at=1.4u",
-                  "  meas tran plate_n find v(vin) at=1.4u",
+                  f"  alter vsource_p pwl = [ 0 $level_p {rise - 1e-9:.6e} $level_p {rise + 2e-9:.6e} $trial_p ]",
+                  f"  alter vsource_n pwl = [ 0 $level_n {rise - 1e-9:.6e} $level_n {rise + 2e-9:.6e} $trial_n ]",
+                  f"  tran 40n {stop:.6e}",
+                  f"  meas tran preset_cmp find v(cmp) at={rise - 10e-9:.6e}",
+                  f"  meas tran reset_valid find v(valid) at={trial_fall - 5e-9:.6e}",
+                  f"  meas tran trial_cmp find v(cmp) at={stop:.6e}",
+                  f"  meas tran trial_valid find v(valid) at={stop:.6e}",
+                  f"  meas tran supply find v(avdd) at={stop:.6e}",
+                  f"  meas tran plate_p find v(vip) at={stop:.6e}",
+                  f"  meas tran plate_n find v(vin) at={stop:.6e}",
                   "  let common = (plate_p + plate_n) / 2",
                   f"  echo \"trial search={index} diff=$mid preset=$preset preset_cmp=$&preset_cmp "
                   "cmp=$&trial_cmp valid=$&trial_valid reset_valid=$&reset_valid supply=$&supply common=$&common\"",
-                  "  if trial_cmp > supply / 2",
+                  "  if trial_cmp gt supply / 2",
                   "    set high = $mid",
                   "  else",
                   "    set low = $mid",
@@ -166,17 +215,18 @@ def deck(searches, steps=STEPS, span=RANGE):
     return "\n".join(lines)
 
 
-def thresholds(searches, name="threshold", steps=STEPS, span=RANGE):
+def thresholds(searches, name="threshold", steps=STEPS, span=RANGE, drive="conversion"):
     """Thresholds in mV (the differential input vip - vin at which cmp turns to 1), one per search,
     each searched over +-span volts in steps trials."""
     searches = list(searches)
-    log = spice.run(deck(searches, steps, span), name)
+    log = spice.run(deck(searches, steps, span, drive), name)
     trials = trial_lines(log)
     found = []
     for index in range(len(searches)):
         own = [trial for trial in trials if trial.search == index]
-        if len(own) != steps:
-            raise MeasurementError(f"search {index} printed {len(own)} trials, not {steps}")
+        expected = searches[index].steps or steps
+        if len(own) != expected:
+            raise MeasurementError(f"search {index} printed {len(own)} trials, not {expected}")
         found.append(1e3 * threshold_from_trials(own, searches[index].common_mode))
     return found
 

@@ -128,3 +128,38 @@ def test_sizes():
         bench.sizes("no sizes here\n")
     with pytest.raises(ValueError):
         bench.sizes("@n.xbias.xdiode.nsg13_lv_pmos[w] = garbled\n")
+
+
+# HELD INPUT
+
+def test_held_input_alternates_with_the_seed():
+    assert bench.held_input("0") == pytest.approx(0.7)
+    assert bench.held_input("1") == pytest.approx(-0.7)
+    assert bench.held_input("30") == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("seed", ["", "seven", "1.5"])
+def test_held_input_refuses_a_garbled_seed(seed):
+    with pytest.raises(bench.ReadError):
+        bench.held_input(seed)
+
+
+# NEIGHBOUR RECORD
+
+def test_neighbour_figures():
+    found = bench.neighbour_figures(below=1.4, found=0.3, above=-0.6, ideal=-0.2)
+    assert found["step_below_mv"] == pytest.approx(1.1)
+    assert found["step_above_mv"] == pytest.approx(0.9)
+    assert found["residual_over_half_step"] == pytest.approx(0.3 / 0.45)
+    assert found["drive_shift_mv"] == pytest.approx(0.5)
+
+
+def test_neighbour_figures_take_the_smaller_step_in_both_orders():
+    first = bench.neighbour_figures(below=1.3, found=0.0 - 0.2, above=-1.0, ideal=0.0)
+    second = bench.neighbour_figures(below=0.6, found=-0.2, above=-1.7, ideal=0.0)
+    assert first["residual_over_half_step"] == pytest.approx(0.2 / 0.4)
+    assert second["residual_over_half_step"] == pytest.approx(0.2 / 0.4)
+
+
+def test_usage():
+    assert bench.main(["--wrong"]) == 2

@@ -123,6 +123,13 @@ def test_garbled_line():
         threshold.trial_lines(log)
 
 
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_value_not_finite(word):
+    log = line(trial(0.0, True)).replace("cmp=1.2", f"cmp={word}")
+    with pytest.raises(MeasurementError, match="not finite"):
+        threshold.trial_lines(log)
+
+
 def test_zero_supply():
     bad = Trial(0, 0.01, -0.1, 0.0, 1.2, 1.2, 0.0, 0.0, 0.45)
     with pytest.raises(MeasurementError, match="supply"):

@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup converter test clean
+.PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings
 
 all: build/rotsar_sar.vvp
 
@@ -27,6 +27,40 @@ converter: setup all
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# MISMATCH COEFFICIENTS AND OFFSET PREDICTION
+# Outside test: the figures go to doc/mismatch.rst.
+mismatch-fit: setup
+	$(PYTHON) benches/mismatch_fit_deck.py
+	$(PYTHON) -m rotsar.mismatch_fit --out build/mismatch_fit
+	$(PYTHON) -m rotsar.offset_prediction --out build/mismatch_fit
+
+# CALIBRATION WITH A SHORT THAT NEVER CLOSES
+# Outside test: a copy of the project with tests/faults/short_never_closes.patch must miss
+# offset_after_calibration in two mismatch samples at tt, one for each sign of the held input.
+short-fault: all
+	rm -rf build/short_fault && mkdir -p build/short_fault
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/short_fault
+	cd build/short_fault && patch -p1 < tests/faults/short_never_closes.patch && $(MAKE) all
+	cd build/short_fault && signoff sim signoff/rotsar.toml calibration --corner tt --samples 2 -j 2 \
+		--out build/signoff | tee ../short_fault.log
+	grep -q "row offset_after_calibration, missed" build/short_fault.log
+
+# TRIM STEPS AROUND THE FOUND CODE
+# Outside test: thresholds of the found code, both neighbours and the first cut's ideal drive over the
+# 30 samples at tt, for doc/design_notes.rst.
+neighbours: all
+	signoff sim signoff/records/neighbours.toml neighbours --corner tt -j 4 --out build/neighbours \
+		| tee build/neighbours.log
+
+# CROSSINGS
+# Outside test: each block's shortest bench at the crossings of the supply, temperature and process
+# ranges that CI does not run. With the CI corners, comparator_noise gives the gain against common mode
+# at all five process corners.
+CROSSINGS := ss_hot,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
+crossings: all
+	signoff sim signoff/records/crossings.toml sample_hold latch_hold comparator_noise decision \
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -19,10 +19,16 @@ Vclk clk 0 PULSE(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})
 Vreset rst_n 0 PWL(0 0 {2.75*period} 0 {2.75*period+5n} {vdd})
 
 * INPUT LEVELS
-* Each level changes in the middle of a conversion, well away from the sampling edge.
-Vlevel level 0 PWL(0 -0.72 45.0000u -0.72 45.0100u -0.40078 65.0000u -0.40078 65.0100u -0.39922
-+ 85.0000u -0.39922 85.0100u -0.00078 105.0000u -0.00078 105.0100u 0.00078 125.0000u 0.00078 125.0100u 0.39922
-+ 145.0000u 0.39922 145.0100u 0.40078 165.0000u 0.40078 165.0100u 0.72)
+* Each level changes in the middle of a conversion, well away from the sampling edge. The end levels lie
+* within 90% of full scale. The pairs sit half an LSB either side of the 255/256, 511/512 and 767/768
+* transitions of a converter with a full scale of +-0.7640 V and its 511/512 transition at zero, so a
+* perfect converter reads 0 there. That full scale comes from a run of this deck at tt on 2026-12-25 with
+* the quarter-scale pairs replaced by 0.37 mV steps. It found the 255/256 and 767/768 transitions at
+* -0.3824 and +0.3817 V and the end codes 29 and 994, so each quarter-scale pair straddles its transition
+* with at least 0.2 LSB to spare.
+Vlevel level 0 PWL(0 -0.72 45.0000u -0.72 45.0100u -0.382746 65.0000u -0.382746 65.0100u -0.381254
++ 85.0000u -0.381254 85.0100u -0.000746 105.0000u -0.000746 105.0100u 0.000746 125.0000u 0.000746 125.0100u 0.381254
++ 145.0000u 0.381254 145.0100u 0.382746 165.0000u 0.382746 165.0100u 0.72)
 Bsource_p source_p 0 V={vcm}+v(level)/2
 Bsource_n source_n 0 V={vcm}-v(level)/2
 Rsource_p source_p vip 1k
@@ -39,10 +45,10 @@ Xlogic clk rst_n cmp valid sample cal_short dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 d
 .control
 * The run starts from zero node voltages, as at power-up. The plates float in hold, so an operating
 * point has no unique answer before the engine has driven sample once.
-save sample done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 level dvdd avdd vref vavdd#branch vvref#branch
+save sample done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 level dvdd avdd vref vavdd#branch vvref#branch
 tran 10n 200u uic
 let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(sample) v(done) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(level) v(dvdd) p_analog
+wrdata conversion.txt v(sample) v(done) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(level) v(dvdd) p_analog
 .endc

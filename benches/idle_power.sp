@@ -1,4 +1,4 @@
-rotsar idle power, whole converter with the clock stopped and reset held
+rotsar idle power, whole converter in reset with the clock stopped
 .include $ROOT/cells/rotsar_comparator.spice
 .include $ROOT/cells/rotsar_analog.spice
 .include $ROOT/benches/rotsar_logic.inc
@@ -10,9 +10,12 @@ Vdvdd dvdd 0 PWL(0 0 100n {vdd})
 Vvref vref 0 PWL(0 0 100n {vref})
 Ibias ibias 0 PWL(0 0 100n 200n)
 
-* CLOCK STOPPED, RESET HELD
+* CLOCK STOPPED, RESET EDGE
+* d_cosim sets its inputs at time zero without an event, so a reset held low from the start would leave
+* every engine output at the bridges' initial 0 V. rst_n is raised once and dropped, and the engine's
+* asynchronous reset then sets its own levels.
 Vclk clk 0 0
-Vreset rst_n 0 0
+Vreset rst_n 0 PWL(0 0 0.3u 0 0.305u {vdd} 1u {vdd} 1.005u 0)
 Rsource_p vip vcm_node 1k
 Rsource_n vin vcm_node 1k
 Vcm vcm_node 0 {vcm}
@@ -25,10 +28,24 @@ Xlogic clk rst_n cmp valid sample cal_short dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 d
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cal_done dvdd 0 rotsar_logic
 
+.control
 * Idle current is taken from a transient that starts at power-up, since the held plates give an
-* operating point no unique answer.
-.tran 10n 20u uic
-.meas tran avdd_current avg i(vavdd) from=10u to=20u
-.meas tran vref_current avg i(vvref) from=10u to=20u
-.meas tran idle_power_uw param='-(avdd_current*vdd + vref_current*vref)*1e6'
+* operating point no unique answer. The figure is printed only while sample and latch_clk sit at their
+* reset levels (sampling, latch in reset).
+save avdd vref dvdd sample latch_clk vavdd#branch vvref#branch
+tran 10n 20u uic
+let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
+meas tran analog_power avg p_analog from=10u to=20u
+meas tran supply_low min v(dvdd) from=10u to=20u
+meas tran sample_low min v(sample) from=10u to=20u
+meas tran latch_clk_low min v(latch_clk) from=10u to=20u
+let sample_reset = sample_low gt 0.9 * supply_low
+let latch_reset = latch_clk_low gt 0.9 * supply_low
+if sample_reset and latch_reset
+  let idle_power_uw = analog_power * 1e6
+  print idle_power_uw
+else
+  echo "idle_power: sample or latch_clk is not at its reset level"
+end
+.endc
 .end

@@ -21,10 +21,6 @@ Xreset_sp stack_p clock avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0
 Xreset_sn stack_n clock avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xreset_dp decide_p clock avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xreset_dn decide_n clock avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xwire_dp decide_p avss cparasitic c=2f
-Xwire_dn decide_n avss cparasitic c=2f
-Xwire_sp stack_p avss cparasitic c=1f
-Xwire_sn stack_n avss cparasitic c=1f
 * The pair integrates onto the stack nodes for well under a nanosecond, so its noise is set by their
 * capacitance. 20 fF each lengthens the window from 0.5 to 0.9 ns at ff_hot and lowers the latch's noise
 * at the preamplifier input from 330 to 250 uV.

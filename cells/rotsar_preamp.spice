@@ -23,8 +23,6 @@ Xload_p outp outp avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u 
 Xload_n outn outn avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xcap_p outp avss cap_cmim w=10u l=10u ; 150 fF, sets the noise bandwidth
 Xcap_n outn avss cap_cmim w=10u l=10u
-Xwire_p outp avss cparasitic c=10f
-Xwire_n outn avss cparasitic c=10f
 
 * EQUALISER
 * The outputs are shorted while the preamplifier is off and for about 15 ns after it starts, so each

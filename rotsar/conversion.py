@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -6,8 +7,18 @@ from pathlib import Path
 import numpy as np
 
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
-COLUMNS = ["time", "sample", "done", "cal_done", *BITS, "level", "dvdd", "p_analog"]
+TRIMS = [f"trim{bit}" for bit in range(5, -1, -1)]
+COLUMNS = ["time", "sample", "done", "cal_done", *BITS, *TRIMS, "level", "dvdd", "p_analog"]
 CONVERSIONS = 8
+PERIOD = 1 / 600e3
+NOMINAL_GAIN = 1024 / 1.6   # codes per volt at +-0.8 V of full scale
+GAIN_TOLERANCE = 0.1
+CENTRE = 511.5              # code centre line at zero input, 511/512 transition at zero
+MIDDLE_TRIM = 32
+
+# Threshold move per trim code, from the trim span rows (29.1 to 30.1 mV over 31 or 32 codes at tt).
+# A HIGH trim bit lowers the threshold, so the search ends above 32 for a positive offset.
+TRIM_STEP_MV = {"tt": 0.95}
 
 
 class MeasurementError(RuntimeError):
@@ -20,6 +31,9 @@ class Result:
     codes: list
     errors: list
     code_error_lsb: float
+    gain: float
+    full_scale_v: float
+    trim_code: int
     analog_power_uw: float
 
 
@@ -76,13 +90,41 @@ def at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
-def endpoint_errors(levels, codes):
-    """Code minus the straight line through the lowest and highest level, in LSB."""
+def word(wave, names, when, supply):
+    """Binary word of the named lines at one time, first name most significant."""
+    value = 0
+    for name in names:
+        bit = logic(np.array([at(wave["time"], wave[name], when)]), supply)[0]
+        if bit < 0:
+            raise MeasurementError(f"{name} is unknown at {when * 1e6:.3f} us")
+        value = 2 * value + int(bit)
+    return value
+
+
+def fit_gain(levels, codes):
+    """Codes per volt from the lowest and the highest level; offset is left in."""
     low, high = int(np.argmin(levels)), int(np.argmax(levels))
     if levels[high] == levels[low]:
         raise MeasurementError("the end levels are equal, so no gain can be fitted")
-    slope = (codes[high] - codes[low]) / (levels[high] - levels[low])
-    return [code - (codes[low] + slope * (level - levels[low])) for level, code in zip(levels, codes)]
+    gain = (codes[high] - codes[low]) / (levels[high] - levels[low])
+    if not gain > 0:
+        raise MeasurementError(f"slope of {gain:.1f} codes/V is not positive")
+    if abs(gain / NOMINAL_GAIN - 1) > GAIN_TOLERANCE:
+        raise MeasurementError(f"slope of {gain:.1f} codes/V is more than {GAIN_TOLERANCE:.0%} "
+                               f"from the nominal {NOMINAL_GAIN:.1f} codes/V")
+    return gain
+
+
+def code_errors(levels, codes, gain):
+    """Code minus the line through code centres, 511.5 + gain * level, in LSB."""
+    return [code - (CENTRE + gain * level) for level, code in zip(levels, codes)]
+
+
+def offset_estimate_mv(trim_code, corner):
+    """Comparator offset before trim implied by the code the search left, to within one trim step."""
+    if corner not in TRIM_STEP_MV:
+        return None
+    return (trim_code - MIDDLE_TRIM) * TRIM_STEP_MV[corner]
 
 
 def average_power(time, power, start, stop):
@@ -114,6 +156,10 @@ def measure(wave):
         raise MeasurementError(f"{len(strobes)} done pulses follow cal_done, {CONVERSIONS} needed")
     strobes = strobes[:CONVERSIONS]
 
+    # TRIM LEFT BY THE SEARCH
+    # Read half a period after cal_done, once the lines have settled.
+    trim = word(wave, TRIMS, start + PERIOD / 2, supply)
+
     # CODES AND THEIR LEVELS
     holds = falling(time, logic(wave["sample"], supply))
     levels, codes = [], []
@@ -121,22 +167,21 @@ def measure(wave):
         after = [end for end in ends if end > edge]
         if not after:
             raise MeasurementError(f"done pulse {number + 1} never ends")
-        middle = (edge + after[0]) / 2
-        word = 0
-        for name in BITS:
-            bit = logic(np.array([at(time, wave[name], middle)]), supply)[0]
-            if bit < 0:
-                raise MeasurementError(f"{name} is unknown at done pulse {number + 1} ({middle * 1e6:.3f} us)")
-            word = 2 * word + int(bit)
+        try:
+            code = word(wave, BITS, (edge + after[0]) / 2, supply)
+        except MeasurementError as error:
+            raise MeasurementError(f"{error} (done pulse {number + 1})") from error
         opened = [hold for hold in holds if hold < edge]
         if not opened or (number and opened[-1] < strobes[number - 1]):
             raise MeasurementError(f"no sampling edge precedes done pulse {number + 1}")
         levels.append(at(time, wave["level"], opened[-1]))
-        codes.append(word)
+        codes.append(code)
 
-    errors = endpoint_errors(levels, codes)
+    gain = fit_gain(levels, codes)
+    errors = code_errors(levels, codes, gain)
     power = average_power(time, wave["p_analog"], strobes[0], strobes[-1])
-    return Result(levels, codes, errors, max(abs(error) for error in errors), power * 1e6)
+    return Result(levels, codes, errors, max(abs(error) for error in errors), gain, 512 / gain, trim,
+                  power * 1e6)
 
 
 def main(arguments):
@@ -149,7 +194,16 @@ def main(arguments):
         print(f"conversion: {error}", file=sys.stderr)
         return 1
     for level, code, error in zip(result.levels, result.codes, result.errors):
-        print(f"level {level:+.5f} V gives code {code} ({error:+.2f} LSB from the endpoint line)")
+        print(f"level {level:+.6f} V gives code {code} ({error:+.2f} LSB from the line through code centres)")
+    print(f"gain_codes_per_v = {result.gain:.2f}")
+    print(f"full_scale_v = {result.full_scale_v:.4f}")
+    print(f"trim_code = {result.trim_code}")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    offset = offset_estimate_mv(result.trim_code, corner)
+    if offset is None:
+        print(f"offset before trim not estimated: no trim step known at corner '{corner}'")
+    else:
+        print(f"offset_before_trim_estimate_mv = {offset:.2f}")
     print(f"code_error_lsb = {result.code_error_lsb:.4f}")
     print(f"analog_power_uw = {result.analog_power_uw:.4f}")
     return 0

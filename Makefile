@@ -4,7 +4,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings
 
-all: build/rotsar_sar.vvp
+all: build/rotsar_sar.vvp build/gds/rotsar_comparator.gds build/schematic/rotsar_comparator.spice
+
+# THE DRAWN COMPARATOR
+# KLayout runs the layout script with the kit's technology, whose PCells draw the devices.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+build/gds/rotsar_comparator.gds: layout/rotsar_comparator.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+
+# The comparator's schematic with its three blocks, for the benches that run on the schematic.
+COMPARATOR_BLOCKS := cells/rotsar_preamp.spice cells/rotsar_trimdac.spice cells/rotsar_latch.spice \
+	cells/rotsar_comparator.spice
+build/schematic/rotsar_comparator.spice: $(COMPARATOR_BLOCKS)
+	mkdir -p build/schematic
+	cat $^ > $@
 
 build/rotsar_sar.vvp: rtl/rotsar_sar.sv
 	mkdir -p build

@@ -10,8 +10,12 @@
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vavss avss 0 0
-iref ibias avss 200n
-Xbias ibias vbp dvdd avdd avss rotsar_bias
+* The bias cell is not drawn. Its diode stands in, with the sizes of cells/rotsar_bias.spice (a test
+* compares them): the enable switches are on in a conversion and carry no current, so vbp sees the
+* diode's own impedance and gate capacitance, as it does from the bias cell.
+iref vbp avss 200n
+Xdiode vbp vbp avdd avdd sg13_lv_pmos w=13.2u l=4u ng=33 as=2.04p ad=2.04p ps=23.8u pd=23.8u
+cwire vbp avss 20f
 
 * INPUTS
 vsource_p source_p avss {vcm}

@@ -1,5 +1,4 @@
 * rotsar comparator input-referred noise, preamplifier and latch, an estimate from .noise
-.include $ROOT/cells/rotsar_comparator.spice
 * KLU gives wrong .noise results, so the Sparse 1.3 solver is selected.
 .option sparse
 

@@ -1,5 +1,4 @@
 rotsar conversion, whole converter with the SAR engine from reset through calibration and eight DC levels
-.include $ROOT/cells/rotsar_comparator.spice
 .include $ROOT/cells/rotsar_analog.spice
 .include $ROOT/benches/rotsar_logic.inc
 

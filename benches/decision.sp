@@ -1,5 +1,4 @@
 * rotsar comparator decision time at 1 mV beyond its threshold, counted from the start of the comparison
-.include $ROOT/cells/rotsar_comparator.spice
 
 * Each transient runs two comparisons. The first decides a full-scale input of the other sign at the
 * clock fall at 0.5 us, after which valid switches the preamplifier off until the next rise, as the engine

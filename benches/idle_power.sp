@@ -1,5 +1,4 @@
 rotsar idle power, whole converter in reset with the clock stopped
-.include $ROOT/cells/rotsar_comparator.spice
 .include $ROOT/cells/rotsar_analog.spice
 .include $ROOT/benches/rotsar_logic.inc
 

@@ -1,5 +1,4 @@
 * rotsar comparator holding cmp through every latch reset
-.include $ROOT/cells/rotsar_comparator.spice
 
 * SUPPLIES AND BIAS
 vavdd avdd 0 {vdd}

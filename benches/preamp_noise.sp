@@ -1,5 +1,4 @@
 * rotsar preamplifier input-referred noise from .noise, loaded by the latch and the trim DAC at code 32
-.include $ROOT/cells/rotsar_comparator.spice
 * KLU gives wrong .noise results, so the Sparse 1.3 solver is selected.
 .option sparse
 

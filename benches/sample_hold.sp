@@ -1,6 +1,5 @@
 * sample_hold: bootstrapped tracking and 16 us hold of both arrays through a conversion
 
-.include $ROOT/cells/rotsar_comparator.spice
 
 * SUPPLIES
 * Supplies and bias ramp up from zero in 100 ns. The held plates give an operating point no unique

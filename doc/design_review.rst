@@ -170,7 +170,8 @@ rows claimed. A later reading of the revised plan added R17 to R21.
        latch delay reads the latch alone, and ten times the output capacitance still passed.
      - decision row blind to preamplifier speed
      - decision counted to 90% of the settled differential output plus the latch's time to valid
-     - decision bench, and a scratch copy with ten times the output capacitance, which fails it
+     - decision bench at ss_cold. A scratch copy with ten times the output capacitance still reads 385 ns
+       there, inside the 400 ns limit, and one with twenty times reads 731 ns and fails it
    * - R20
      - A 1% trigger for more votes would never fire, and more votes would break the benches' fixed sequence
        length.

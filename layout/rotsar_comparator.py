@@ -97,15 +97,24 @@ class Tap:
 
 
 class Row:
-    def __init__(self, items, well=False, gap=GAP):
+    # Tracks follow the order in which the row meets its nets, unless drains or gates give another one.
+    def __init__(self, items, well=False, gap=GAP, drains=None, gates=None):
         self.items, self.well, self.gap = items, well, gap
         self.width = sum(item.width for item in items) + um(gap) * (len(items) - 1)
         self.height = max(item.height for item in items)
-        self.gates = [item.gate for item in items if item.gate]
+        self.gates = ordered(gates, [item.gate for item in items if item.gate])
+        self.drains = ordered(drains, [net for item in items for net in item.stripes])
 
 
 def unique(nets):
     return list(dict.fromkeys(nets))
+
+
+def ordered(order, nets):
+    if order is None:
+        return unique(nets)
+    assert sorted(order) == sorted(unique(nets)), (order, unique(nets))
+    return list(order)
 
 
 # WIRING
@@ -117,8 +126,8 @@ def unique(nets):
 def build(rows, axis, trunk_pairs, local, ports):
     channels = []
     for k in range(len(rows) + 1):
-        lower = unique(rows[k - 1].gates) if k > 0 else []
-        upper = unique(net for item in rows[k].items for net in item.stripes) if k < len(rows) else []
+        lower = rows[k - 1].gates if k > 0 else []
+        upper = rows[k].drains if k < len(rows) else []
         well_edge = k == 0 or k == len(rows) or rows[k - 1].well != rows[k].well
         channels.append([lower, upper, well_edge, None])
 
@@ -322,7 +331,7 @@ LATCH_CORE_P = Row([
     pmos(["avdd", "top"], "clock", "1u", "0.5u"),
     pmos(["stack_p", "top", "stack_p", "top", "stack_p"], "outn", "8u", "0.5u", 4),
     pmos(["stack_p", "decide_p"], "decide_n", "2u", "0.3u"),
-], well=True)
+], well=True, drains=["decide_n", "stack_n", "top", "stack_p", "decide_p", "avdd"])
 
 LATCH_DETECT_P = Row([
     p_switch("set", "high_p_b", "0.6u"),
@@ -400,7 +409,9 @@ PREAMP_N = Row([
     nmos(["outp", "avss"], "outp", "1u", "8u"),
     nmos(["outp", "outn"], "equalise", "0.5u", "0.13u"),
     n_switch("short_b", "cal_short"),
-])
+], drains=["avss", "outp", "outn", "short_b", *(f"{bit}_b" for bit in BITS), "trim_en_b", "pre_en_b", "en_late",
+            "equalise"],
+    gates=["pre_en", "pre_en_b", "en_late", "equalise", *BITS, "outp", "outn", "cal_short"])
 
 PREAMP_LOGIC_P = Row([
     *(p_switch(f"{bit}_b", bit) for bit in BITS),

@@ -43,7 +43,6 @@ def deck(supply, differential):
     dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in range(8, -1, -1))
     codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
     return "\n".join([
-        f".include {ROOT / 'cells' / 'rotsar_comparator.spice'}",
         f".include {threshold.stdcells()}",
         logic_include(),
         f".param period={PERIOD:.6e}",
@@ -96,7 +95,8 @@ def deck(supply, differential):
         "meas tran short_level find v(cal_short) at=$&read_time",
         "meas tran supply find v(avdd) at=$&read_time",
         "let done_peak = vecmax(v(done))",
-        f"meas tran plates_equalised find par('v(vip) - v(vin)') at={SEARCH_START - 10e-9:.6e}",
+        "let plate_difference = v(vip) - v(vin)",
+        f"meas tran plates_equalised find plate_difference at={SEARCH_START - 10e-9:.6e}",
         "let equalised_mv = 1e3 * abs(plates_equalised)",
         "print equalised_mv",
         "print done_peak",
@@ -144,9 +144,9 @@ def kit_transistors(cells, instance, cell):
 
 def size_prints():
     """Print lines for the drawn width and length of every transistor of the bias and the comparator."""
-    text = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
-    text += (ROOT / "cells" / "rotsar_comparator.spice").read_text()
-    cells = subcircuits(text)
+    # The run's netlist holds the comparator: flat where it is extracted, in its blocks where it is the
+    # schematic.
+    cells = subcircuits(Path(spice.environment("SIGNOFF_NETLIST")).read_text())
     found = [*kit_transistors(cells, "xbias", "rotsar_bias"),
              *kit_transistors(cells, "xcomparator", "rotsar_comparator")]
     if not found:

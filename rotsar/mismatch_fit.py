@@ -141,7 +141,8 @@ def spiceinit():
 
 
 def cell_netlist(folder=ROOT / "cells", cells=CELLS):
-    return "\n".join((Path(folder) / f"{cell}.spice").read_text() for cell in cells)
+    """The comparator's schematic with its blocks and the bias, for the analyses of the schematic."""
+    return "\n".join((Path(folder) / f"{cell}.spice").read_text() for cell in (*cells, "rotsar_comparator"))
 
 
 def prepare(folder, corner_name, seed, mismatch, netlist):

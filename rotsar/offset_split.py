@@ -75,10 +75,31 @@ def detach(text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
     return rewrite(text, change)
 
 
+def ground_hanging(text):
+    """Every other instance with a node that no port and no other instance reaches, moved to avss."""
+    ports, uses = set(), {}
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() == ".subckt":
+            ports.update(words[2:])
+        parts = instance(line)
+        if parts is not None:
+            for node in set(parts[1]):
+                uses[node] = uses.get(node, 0) + 1
+
+    def change(name, nodes, model, parameters):
+        if any(uses[node] == 1 and node not in ports and node != "avss" for node in nodes):
+            nodes = ["avss"] * len(nodes)
+        return [" ".join([name, *nodes, model, *parameters])]
+    return rewrite(text, change)
+
+
 def thevenin(text, outputs, gain, ohms):
     """The preamplifier as its DC Thevenin equivalent: the operating-point outputs plus the gain
     times the input, behind ohms. The MOS only take their draws, and the load capacitors stay."""
-    body = detach(text)
+    # The delay capacitor of the equaliser is left alone on its node once the MOS are detached, and
+    # that floating node stops the operating point, so it is moved to avss with its draws.
+    body = ground_hanging(detach(text))
     half = gain / 2
     sources = [f"Bthevenin_p thevenin_p avss v = {outputs[0]:.9g} + {half:.9g} * (v(vip) - v(vin))",
                f"Rthevenin_p thevenin_p outp {ohms:.9g}",
@@ -104,13 +125,15 @@ def variant_netlist(variant, point, folder=ROOT / "cells"):
         cells["rotsar_bias"] = quiet(cells["rotsar_bias"])
     elif variant != "full":
         raise FitError(f"no variant {variant}")
-    return "\n".join(cells[cell] for cell in mismatch_fit.CELLS)
+    # This analysis is of the schematic, so the comparator's top cell comes from cells/ with its blocks.
+    return "\n".join([*(cells[cell] for cell in mismatch_fit.CELLS),
+                      (Path(folder) / "rotsar_comparator.spice").read_text()])
 
 
 # DRAWS
 
 def kit_devices(netlist):
-    cells = subcircuits(netlist + (ROOT / "cells" / "rotsar_comparator.spice").read_text())
+    cells = subcircuits(netlist)
     return [*kit_transistors(cells, "xbias", "rotsar_bias"),
             *kit_transistors(cells, "xcomparator", "rotsar_comparator")]
 

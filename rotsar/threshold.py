@@ -5,7 +5,6 @@ from pathlib import Path
 
 from rotsar import spice
 
-ROOT = Path(__file__).resolve().parents[1]
 RANGE = 0.064
 STEPS = 11
 PRESET = 0.1
@@ -130,8 +129,8 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
     rise = fall + HALF_PERIOD
     trial_fall = rise + HALF_PERIOD
     stop = trial_fall + 60e-9
-    lines = [f".include {ROOT / 'cells' / 'rotsar_comparator.spice'}",
-             f".include {stdcells()}",
+    # The comparator comes from the run's netlist: the extracted one where signoff has the layout.
+    lines = [f".include {stdcells()}",
              "",
              "* SUPPLIES AND BIAS",
              "vavdd avdd 0 {vdd}",

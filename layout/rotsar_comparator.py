@@ -398,8 +398,7 @@ BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
 # LOADS
 # Each load is split into two fingers of 1 um, placed ABBA.
 PREAMP_N = Row([
-    *(n_switch(f"{bit}_b", bit) for bit in BITS),
-    n_switch("trim_en_b", "pre_en"),
+    *(n_switch(f"{bit}_b", bit) for bit in BITS[:6]),
     n_switch("pre_en_b", "pre_en"),
     n_switch("en_late", "pre_en_b"),
     n_switch("equalise", "en_late"),
@@ -409,26 +408,26 @@ PREAMP_N = Row([
     nmos(["outp", "avss"], "outp", "1u", "8u"),
     nmos(["outp", "outn"], "equalise", "0.5u", "0.13u"),
     n_switch("short_b", "cal_short"),
-], drains=["avss", "outp", "outn", "short_b", *(f"{bit}_b" for bit in BITS), "trim_en_b", "pre_en_b", "en_late",
-            "equalise"],
-    gates=["pre_en", "pre_en_b", "en_late", "equalise", *BITS, "outp", "outn", "cal_short"])
+], drains=["avss", "outp", "outn", "short_b", *(f"{bit}_b" for bit in BITS[:6]), "pre_en_b", "en_late", "equalise"],
+    gates=["pre_en", "pre_en_b", "en_late", "equalise", *BITS[:6], "outp", "outn", "cal_short"])
 
 PREAMP_LOGIC_P = Row([
-    *(p_switch(f"{bit}_b", bit) for bit in BITS),
-    p_switch("trim_en_b", "pre_en"),
+    *(p_switch(f"{bit}_b", bit) for bit in BITS[:6]),
     p_switch("pre_en_b", "pre_en"),
     pmos(["avdd", "en_late"], "pre_en_b", "0.15u", "2u"),
     p_switch("equalise", "en_late"),
     p_switch("short_b", "cal_short"),
 ], well=True)
 
+# STEERING
+# NMOS switches, which pass the outputs' level with overdrive to spare, beside the loads' row.
 STEERING = Row([
-    pmos(["steer_p", "outp"], "trim_en_b", "1u", "0.13u"),
-    pmos(["group_half", "steer_p"], "half_b", "0.5u", "0.13u"),
-    *(pmos(["group" + bit[-1], "steer_p"], bit + "_b", "0.5u", "0.13u") for bit in BITS[5::-1]),
-    *(pmos(["steer_n", "group" + bit[-1]], bit, "0.5u", "0.13u") for bit in BITS[:6]),
-    pmos(["outn", "steer_n"], "trim_en_b", "1u", "0.13u"),
-], well=True)
+    nmos(["steer_p", "outp"], "pre_en", "1u", "0.13u"),
+    nmos(["group_half", "steer_p"], "half", "0.5u", "0.13u"),
+    *(nmos(["group" + bit[-1], "steer_p"], bit, "0.5u", "0.13u") for bit in BITS[5::-1]),
+    *(nmos(["steer_n", "group" + bit[-1]], bit + "_b", "0.5u", "0.13u") for bit in BITS[:6]),
+    nmos(["outn", "steer_n"], "pre_en", "1u", "0.13u"),
+])
 
 SWITCHES = Row([
     pmos(["vip", "vin", "vip", "vin", "vip", "vin"], "short_b", "10u", "0.5u", 5),
@@ -447,8 +446,8 @@ def tie_row(kind, net, rows):
 
 ROWS = [
     LATCH_LOGIC_P, LATCH_DETECT_P, LATCH_CORE_P,
-    "ptap", LATCH_CORE_N, LATCH_LOGIC_N, "ptap", PREAMP_N,
-    PREAMP_LOGIC_P, STEERING, SWITCHES, "ntap",
+    "ptap", LATCH_CORE_N, LATCH_LOGIC_N, "ptap", STEERING, "ptap", PREAMP_N,
+    PREAMP_LOGIC_P, SWITCHES, "ntap",
     *(trim_row(row) for row in range(4)), "ntap",
     *(Row([TAIL], well=True) for _ in range(5)), "ntap",
     pair_row("ABBAABBA"), pair_row("BAABBAAB"),
@@ -462,9 +461,9 @@ PREAMP_N_ROW = ROWS.index(PREAMP_N)
 
 PORTS = ["vip", "vin", "cal_short", "pre_en", "latch_clk", *BITS, "vbp", "cmp", "valid", "avdd", "avss"]
 TRUNKS = [("avss", "avss"), ("avdd", "avdd"), ("vip", "vin"), ("latch_clk", "cal_short"), ("cmp", "valid"),
-          ("pre_en", "pre_en_b"), ("trim_en_b", "vbp"), ("tail", "tail_drain"), ("short_b", None),
+          ("pre_en", "pre_en_b"), ("vbp", None), ("tail", "tail_drain"), ("short_b", None),
           ("trim5", "trim5_b"), ("trim4", "trim4_b"), ("trim3", "trim3_b"), ("trim2", "trim2_b"),
-          ("trim1", "trim1_b"), ("trim0", "trim0_b"), ("half", "half_b"), ("group5", "group4"),
+          ("trim1", "trim1_b"), ("trim0", "trim0_b"), ("half", None), ("group5", "group4"),
           ("group3", "group2"), ("group1", "group0"), ("group_half", None)]
 
 # LOCAL COLUMNS
@@ -484,11 +483,11 @@ well_ring(channels, levels, edges, PREAMP_N_ROW + 1, len(ROWS) - 1, "avdd")
 
 # CAPACITORS
 # The output and equaliser capacitors lie over the NMOS rows, the integration capacitors over the latch.
-outputs, integration = row_y[PREAMP_N_ROW - 3], row_y[1]
+outputs, integration = row_y[ROWS.index(LATCH_CORE_N)], row_y[1]
 ground_bus(outputs, trunks["avss"])
 capacitor(trunks["outp"][0], 10, outputs, levels["outp"])
 capacitor(trunks["outn"][0], 10, outputs, levels["outn"], left=False)
-capacitor(trunks["en_late"][0], 5, outputs, levels["en_late"])
+capacitor(trunks["en_late"][0], 10, outputs, levels["en_late"])
 ground_bus(integration, trunks["avss"])
 capacitor(trunks["stack_p"][0], 3.7, integration, levels["stack_p"])
 capacitor(trunks["stack_n"][0], 3.7, integration, levels["stack_n"], left=False)

@@ -103,11 +103,17 @@ class Row:
         self.width = sum(item.width for item in items) + um(gap) * (len(items) - 1)
         self.height = max(item.height for item in items)
         self.gates = ordered(gates, [item.gate for item in items if item.gate])
-        self.drains = ordered(drains, [net for item in items for net in item.stripes])
+        self.drains = ordered(drains, [label(net) for item in items for net in item.stripes])
 
 
 def unique(nets):
     return list(dict.fromkeys(nets))
+
+
+# A net named "kind@place" joins devices next to each other in one row. All nets of a kind share one track
+# in the row's channel, each net a short Metal2 piece of its own.
+def label(net):
+    return net.split("@")[0] + "@" if "@" in net else net
 
 
 def ordered(order, nets):
@@ -157,7 +163,7 @@ def build(rows, axis, trunk_pairs, local, ports):
             place(item.cell, x, row_y[k])
             for (left, bottom, right, _), net in zip(item.metal, item.stripes):
                 centre = x + (left + right) // 2
-                track = tracks[net, k, "drain"]
+                track = tracks[label(net), k, "drain"]
                 rect(METAL1, centre - 80, track - 100, centre + 80, row_y[k] + bottom + 100)
                 via(centre, track, "Metal1", "Metal2")
                 reach.setdefault((net, k, "drain"), []).append(centre)
@@ -185,9 +191,9 @@ def build(rows, axis, trunk_pairs, local, ports):
             if net and (net in ports or len(levels[net]) > 1):
                 trunks.setdefault(net, []).append(x)
     for net, found in levels.items():
-        assert net in trunks or len(found) == 1, f"{net} needs a trunk"
+        assert net in trunks or len(found) == 1 or net.endswith("@"), f"{net} needs a trunk"
     for key, xs in reach.items():
-        net, track = key[0], tracks[key]
+        net, track = key[0], tracks[label(key[0]), key[1], key[2]]
         ends = xs + trunks.get(net, [])
         spare = snap(max(0, um(0.8) - (max(ends) - min(ends) + 290)) // 2 + 5)  # Metal2 area
         rect(METAL2, min(ends) - 145 - spare, track - 100, max(ends) + 145 + spare, track + 100)
@@ -292,8 +298,15 @@ def flipped(stripes, flip):
 
 
 # TRIM UNITS
-# Bit reversal spreads every group along the array. Column 15 holds group 1, group 0 and the half unit,
-# so the columns are turned by 8 to bring them to the middle.
+# Eight rows of eight units. Bit reversal spreads every group along the array; column 7 holds group 1,
+# group 0 and the half unit, so the columns are turned by 4 to bring them to the middle. Each unit is drawn
+# as its source, enable switch and steering pair side by side, joined by short pieces of their own, and odd
+# columns are mirrored so that each row is symmetric.
+TRIM_ROWS, TRIM_COLUMNS = 8, 8
+BIT_OF = {"group5": "trim5", "group4": "trim4", "group3": "trim3", "group2": "trim2", "group1": "trim1",
+          "group0": "trim0", "group_half": "half"}
+
+
 def trim_group(position):
     reverse = int(f"{position:06b}"[::-1], 2)
     for limit, group in ((32, "group5"), (48, "group4"), (56, "group3"), (60, "group2"), (62, "group1"),
@@ -303,14 +316,27 @@ def trim_group(position):
     return "group_half"
 
 
-def unit(drain, flip):
-    return pmos(flipped(["avdd", drain], flip), "vbp", "0.4u", "4u")
+def unit(position, mirror):
+    bit, source, steer = BIT_OF[trim_group(position)], f"source@{position}", f"steer@{position}"
+    items = [
+        pmos(flipped(["avdd", source], mirror), "vbp", "0.4u", "4u"),
+        pmos(flipped([source, steer], mirror), "trim_en_b", "0.4u", "0.13u"),
+        pmos(flipped([steer, "outp"], mirror), f"{bit}_b", "0.4u", "0.13u"),
+    ]
+    if bit != "half":
+        items.append(pmos(flipped(["outn", steer], mirror), bit, "0.4u", "0.13u"))
+    return items[::-1] if mirror else items
 
 
 def trim_row(row):
-    units = [unit(trim_group(row * 16 + (column + 8) % 16), column % 2 == 1) for column in range(16)]
+    units = [item for column in range(TRIM_COLUMNS)
+             for item in unit(row * TRIM_COLUMNS + (column + 4) % TRIM_COLUMNS, column % 2 == 1)]
     dummy = pmos(["avdd", "avdd"], "avdd", "0.4u", "4u")
-    return Row([dummy, *units, dummy], well=True)
+    # vbp's track lies between static bit tracks and avdd. Beside trim_en_b, which moves at every start and
+    # stop of the preamplifier, it took 138 fF.
+    bits = unique(item.gate for item in units if item.gate not in ("vbp", "trim_en_b"))
+    return Row([dummy, *units, dummy], well=True, drains=["source@", "outp", "avdd", "outn", "steer@"],
+               gates=["trim_en_b", *bits, "vbp", "avdd"])
 
 
 # INPUT PAIR
@@ -398,7 +424,8 @@ BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
 # LOADS
 # Each load is split into two fingers of 1 um, placed ABBA.
 PREAMP_N = Row([
-    *(n_switch(f"{bit}_b", bit) for bit in BITS[:6]),
+    *(n_switch(f"{bit}_b", bit) for bit in BITS),
+    n_switch("trim_en_b", "pre_en"),
     n_switch("pre_en_b", "pre_en"),
     n_switch("en_late", "pre_en_b"),
     n_switch("equalise", "en_late"),
@@ -408,31 +435,26 @@ PREAMP_N = Row([
     nmos(["outp", "avss"], "outp", "1u", "8u"),
     nmos(["outp", "outn"], "equalise", "0.5u", "0.13u"),
     n_switch("short_b", "cal_short"),
-], drains=["avss", "outp", "outn", "short_b", *(f"{bit}_b" for bit in BITS[:6]), "pre_en_b", "en_late", "equalise"],
-    gates=["pre_en", "pre_en_b", "en_late", "equalise", *BITS[:6], "outp", "outn", "cal_short"])
+], drains=["avss", "outp", "outn", "short_b", *(f"{bit}_b" for bit in BITS), "trim_en_b", "pre_en_b", "en_late",
+            "equalise"],
+    gates=["pre_en", "pre_en_b", "en_late", "equalise", *BITS, "outp", "outn", "cal_short"])
 
 PREAMP_LOGIC_P = Row([
-    *(p_switch(f"{bit}_b", bit) for bit in BITS[:6]),
+    *(p_switch(f"{bit}_b", bit) for bit in BITS),
+    p_switch("trim_en_b", "pre_en"),
     p_switch("pre_en_b", "pre_en"),
     pmos(["avdd", "en_late"], "pre_en_b", "0.15u", "2u"),
     p_switch("equalise", "en_late"),
     p_switch("short_b", "cal_short"),
 ], well=True)
 
-# STEERING
-# NMOS switches, which pass the outputs' level with overdrive to spare, beside the loads' row.
-STEERING = Row([
-    nmos(["steer_p", "outp"], "pre_en", "1u", "0.13u"),
-    nmos(["group_half", "steer_p"], "half", "0.5u", "0.13u"),
-    *(nmos(["group" + bit[-1], "steer_p"], bit, "0.5u", "0.13u") for bit in BITS[5::-1]),
-    *(nmos(["steer_n", "group" + bit[-1]], bit + "_b", "0.5u", "0.13u") for bit in BITS[:6]),
-    nmos(["outn", "steer_n"], "pre_en", "1u", "0.13u"),
-])
-
+# The input short's tracks lie between a dummy's avdd track and the row, clear of the tail's nodes, which
+# move when the preamplifier starts. Beside tail_drain, vin took 11.6 fF that vip did not.
 SWITCHES = Row([
     pmos(["vip", "vin", "vip", "vin", "vip", "vin"], "short_b", "10u", "0.5u", 5),
+    pmos(["avdd", "avdd"], "avdd", "1u", "0.5u"),
     pmos(["tail_drain", "tail", "tail_drain"], "pre_en_b", "4u", "0.13u", 2),
-], well=True)
+], well=True, drains=["tail_drain", "tail", "avdd", "vip", "vin"])
 
 TAIL = pmos(["avdd", "tail_drain"] * 16 + ["avdd", "tail_drain"], "vbp", "13.2u", "4u", 33)
 
@@ -446,9 +468,9 @@ def tie_row(kind, net, rows):
 
 ROWS = [
     LATCH_LOGIC_P, LATCH_DETECT_P, LATCH_CORE_P,
-    "ptap", LATCH_CORE_N, LATCH_LOGIC_N, "ptap", STEERING, "ptap", PREAMP_N,
+    "ptap", LATCH_CORE_N, LATCH_LOGIC_N, "ptap", PREAMP_N,
     PREAMP_LOGIC_P, SWITCHES, "ntap",
-    *(trim_row(row) for row in range(4)), "ntap",
+    *(trim_row(row) for row in range(4)), "ntap", *(trim_row(row) for row in range(4, 8)), "ntap",
     *(Row([TAIL], well=True) for _ in range(5)), "ntap",
     pair_row("ABBAABBA"), pair_row("BAABBAAB"),
 ]
@@ -460,11 +482,13 @@ for index, row in enumerate(ROWS):
 PREAMP_N_ROW = ROWS.index(PREAMP_N)
 
 PORTS = ["vip", "vin", "cal_short", "pre_en", "latch_clk", *BITS, "vbp", "cmp", "valid", "avdd", "avss"]
-TRUNKS = [("avss", "avss"), ("avdd", "avdd"), ("vip", "vin"), ("latch_clk", "cal_short"), ("cmp", "valid"),
-          ("pre_en", "pre_en_b"), ("vbp", None), ("tail", "tail_drain"), ("short_b", None),
+# The inputs run innermost and vbp between the supplies, each clear of the clock, the enables and the short's
+# control. Beside latch_clk and cal_short, vip and vin took 12.5 fF each, which moved the plates by 4.7 mV
+# at every clock edge.
+TRUNKS = [("vip", "vin"), ("avss", "avss"), ("vbp", "short_b"), ("avdd", "avdd"), ("latch_clk", "cal_short"),
+          ("cmp", "valid"), ("pre_en", "pre_en_b"), ("trim_en_b", None), ("tail", "tail_drain"),
           ("trim5", "trim5_b"), ("trim4", "trim4_b"), ("trim3", "trim3_b"), ("trim2", "trim2_b"),
-          ("trim1", "trim1_b"), ("trim0", "trim0_b"), ("half", None), ("group5", "group4"),
-          ("group3", "group2"), ("group1", "group0"), ("group_half", None)]
+          ("trim1", "trim1_b"), ("trim0", "trim0_b"), ("half", "half_b")]
 
 # LOCAL COLUMNS
 # The latch's inner nodes and the preamplifier outputs stay among the devices, mirrored about the axis.

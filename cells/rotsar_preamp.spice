@@ -21,19 +21,22 @@ Xin_n outp vin tail avdd sg13_lv_pmos w=16u l=2u ng=8 as=2.7p ad=2.7p ps=20.7u p
 * W/L = 1/4 holds gm/Id of the load near half that of the pair (gain about 1.45) and the outputs near 0.32 V.
 Xload_p outp outp avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xload_n outn outn avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-Xcap_p outp avss cap_cmim w=10u l=10u ; 150 fF, sets the noise bandwidth
-Xcap_n outn avss cap_cmim w=10u l=10u
+* With the trim array's output wires (about 100 fF each, drawn), the outputs carry about 250 fF, which sets
+* the noise bandwidth. 150 fF here as well made the extracted comparator 15 ns slower than its 100 ns target.
+Xcap_p outp avss cap_cmim w=8u l=8u ; 96 fF
+Xcap_n outn avss cap_cmim w=8u l=8u
 
 * EQUALISER
-* The outputs are shorted while the preamplifier is off and for 28 to 55 ns after it starts (ff_hot to
-* ss_cold), so each comparison starts from zero and the plates settle after the array switches. Released with
-* the enable, the 0.8 V step of a full-scale plate swing drove the outputs 40 mV the wrong way at ss_cold.
+* The outputs are shorted while the preamplifier is off and for 22 to 44 ns after it starts (ff_hot to
+* ss_cold, extracted), so each comparison starts from zero and the plates settle after the array switches.
+* Released with the enable, the 0.8 V step of a full-scale plate swing drove the outputs 40 mV the wrong way
+* at ss_cold.
 * Released after 12 ns at tt, a plate still 20 mV from its level drove them 11 mV the wrong way, while the
 * loads were still starting and the gain was high, and the output took 130 ns to come back.
 Xequal outp equalise outn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xlate_p en_late en_b avdd avdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; weak, slow rise
 Xlate_n en_late en_b avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; fast fall, shorts at once
-Xlate_c en_late avss cap_cmim w=10u l=10u ; 150 fF: released after the plates settle, 20 to 60 ns over the corners
+Xlate_c en_late avss cap_cmim w=7u l=7u ; 73 fF: released once the plates are within about 1 mV
 Xequal_p equalise en_late avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xequal_n equalise en_late avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 

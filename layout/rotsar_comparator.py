@@ -264,14 +264,17 @@ def ground_bus(y, grounds):
 
 def capacitor(plate, size, y, levels, left=True):
     x = plate - um(2.2 + size) if left else plate + um(2.2)
-    place(pcell("cmim", w=f"{size:g}u", l=f"{size:g}u"), x, y)
+    cell = pcell("cmim", w=f"{size:g}u", l=f"{size:g}u")
+    place(cell, x, y)
     middle = y + um(size / 2)
     rect(METAL3, plate - 145, min([middle, *levels]), plate + 145, max([middle, *levels]))
     via(plate, middle, "Metal3", "TopMetal1")
     pad(METAL4, plate, middle)
     pad(METAL5, plate, middle)
-    edge = x + um(size) if left else x
-    rect(TOPMETAL1, edge + (-100 if left else 100), middle - um(1.0), plate + (um(1.0) if left else -um(1.0)),
+    # The strap overlaps the top plate's own TopMetal1, whose inset from the plate edge depends on the size.
+    top_plate = cell.bbox_per_layer(TOPMETAL1)
+    edge = x + (top_plate.right if left else top_plate.left)
+    rect(TOPMETAL1, edge + (-300 if left else 300), middle - um(1.0), plate + (um(1.0) if left else -um(1.0)),
          middle + um(1.0))
 
 
@@ -357,7 +360,7 @@ LATCH_CORE_P = Row([
     pmos(["avdd", "top"], "clock", "1u", "0.5u"),
     pmos(["stack_p", "top", "stack_p", "top", "stack_p"], "outn", "8u", "0.5u", 4),
     pmos(["stack_p", "decide_p"], "decide_n", "2u", "0.3u"),
-], well=True, drains=["decide_n", "stack_n", "top", "stack_p", "decide_p", "avdd"])
+], well=True, drains=["decide_n", "stack_n", "avdd", "top", "stack_p", "decide_p"])
 
 LATCH_DETECT_P = Row([
     p_switch("set", "high_p_b", "0.6u"),
@@ -509,9 +512,9 @@ well_ring(channels, levels, edges, PREAMP_N_ROW + 1, len(ROWS) - 1, "avdd")
 # The output and equaliser capacitors lie over the NMOS rows, the integration capacitors over the latch.
 outputs, integration = row_y[ROWS.index(LATCH_CORE_N)], row_y[1]
 ground_bus(outputs, trunks["avss"])
-capacitor(trunks["outp"][0], 10, outputs, levels["outp"])
-capacitor(trunks["outn"][0], 10, outputs, levels["outn"], left=False)
-capacitor(trunks["en_late"][0], 10, outputs, levels["en_late"])
+capacitor(trunks["outp"][0], 8, outputs, levels["outp"])
+capacitor(trunks["outn"][0], 8, outputs, levels["outn"], left=False)
+capacitor(trunks["en_late"][0], 7, outputs, levels["en_late"])
 ground_bus(integration, trunks["avss"])
 capacitor(trunks["stack_p"][0], 3.7, integration, levels["stack_p"])
 capacitor(trunks["stack_n"][0], 3.7, integration, levels["stack_n"], left=False)

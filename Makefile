@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings
+.PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings snapshot
 
 all: build/rotsar_sar.vvp build/gds/rotsar_comparator.gds build/schematic/rotsar_comparator.spice
 
@@ -12,6 +12,10 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 build/gds/rotsar_comparator.gds: layout/rotsar_comparator.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+
+# The committed picture of the layout, layout/rotsar_comparator.png.
+snapshot: build/gds/rotsar_comparator.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py
 
 # The comparator's schematic with its three blocks, for the benches that run on the schematic.
 COMPARATOR_BLOCKS := cells/rotsar_preamp.spice cells/rotsar_trimdac.spice cells/rotsar_latch.spice \
@@ -40,6 +44,8 @@ converter: setup all
 # signoff exits non-zero on SIGNOFF FAIL or ERROR, which stops the loop.
 test: setup all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m rotsar.rules lu_b build/gds/rotsar_comparator.gds
+	$(PYTHON) -m rotsar.rules spacing build/gds/rotsar_comparator.gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # MISMATCH COEFFICIENTS AND OFFSET PREDICTION

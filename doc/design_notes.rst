@@ -125,6 +125,47 @@ Comparator speed and noise
   20 fF of cap_cmim on each stack node lengthens the window to 0.9 ns at ff_hot and 2.8 ns at ss_cold. The
   latch's own time to valid grew from 3.9 to 5.9 ns at ss_cold.
 
+The drawn comparator
+~~~~~~~~~~~~~~~~~~~~
+
+Each item below was found by running the comparator's benches on the netlist that Magic extracts from the
+drawn cell (signoff sim, tt unless named, 2026-12-25), and by summing its coupling capacitors per pair of
+nets.
+
+- The equaliser let go 12 ns after the start at tt, while a plate was still 20 mV from its level after the
+  0.8 V step of the previous decision (1 kOhm against 3.2 pF). The loads were still starting and the gain
+  was high, so the outputs went 11 mV the wrong way and took about 130 ns to come back, and the
+  schematic needed 122 to 164 ns at tt and ff_hot. A larger delay capacitor holds the equaliser until the
+  plates are within about 1 mV: 22 to 44 ns from ff_hot to ss_cold on the extracted cell.
+- Drawn, the trim DAC's group wires carried 40 to 180 fF each, half of it to the other groups. Their
+  switches sat at the outputs and at the groups, so while the preamplifier was off every group wire rose
+  to avdd, and after the start it came back through PMOS switches near their threshold, a current that
+  fell only as 1/t. At code 32 group 5 (181 fF) went to outp and groups 4 to 0 (450 fF) to outn, and the
+  outputs drifted 4 mV apart for 300 ns after the equaliser let go: 410 ns at tt, against 23 ns for the
+  other sign. NMOS switches, which pass the outputs' level with overdrive, were tried first: the group
+  wires then sat on the outputs themselves, 180 against 450 fF at code 32, and the common-mode rise after
+  the start turned into a differential error (90 and 260 ns at tt). The fix gives every unit its own
+  enable switch and steering pair (cells/rotsar_trimdac.py types out the 64 units). Only a unit's own drain
+  node, under 2 fF, rises while the preamplifier is off, and the long wires of the array belong to outp
+  and outn, about 100 fF on each side at every code.
+- The input trunks ran beside latch_clk and cal_short and took 12.5 fF from each. Every clock edge moved
+  vip by about 4.7 mV, so latch_hold lost two of its four decisions and the hold droop read 4.3 mV
+  against 0.4 mV. The inputs now run innermost with an avss trunk outside them, and vbp runs between
+  the avss and avdd trunks. The input short's tracks moved off tail_drain (11.6 fF to vin alone). The
+  hold droop is back to 0.016 mV and latch_hold has no errors.
+- vbp's track in the trim rows lay beside trim_en_b, which moves at every start and stop, and took 138 fF
+  from it. It now lies between the bit tracks, which hold still through a conversion, and an avdd track
+  (4.7 fF left).
+- The latch's decision nodes and integration nodes carry only 11 to 17 fF of wiring, so a track order
+  that put avdd beside one decide node gave the latch 1.1 mV of offset, and an order that put avdd beside
+  one stack node and the latch's top node beside the other moved the threshold to -2.8 mV and lost the
+  drawn cell's own test decision. The latch core row now has an avdd track on either side of its nets,
+  so each decide node and each stack node has the same neighbours (16.8 against 17.1 fF and 10.8 against
+  11.1 fF).
+- The cap_cmim cell's own TopMetal1 is inset from the plate edge by an amount that depends on the size
+  (0.22 um at 8 um, none at 10 um), so a strap that overlapped the plate by 0.1 um left an 8 um delay
+  capacitor open and LVS failed. The strap now meets the cell's own TopMetal1.
+
 Benches
 ~~~~~~~
 

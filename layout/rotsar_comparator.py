@@ -119,8 +119,14 @@ def label(net):
 def ordered(order, nets):
     if order is None:
         return unique(nets)
-    assert sorted(order) == sorted(unique(nets)), (order, unique(nets))
+    assert sorted(net for net in order if "+" not in net) == sorted(unique(nets)), (order, unique(nets))
     return list(order)
+
+
+# A track named "net+shield" is one more track of net, drawn across the row and tied to net's trunks, so
+# that the nets on either side of it see the same neighbour.
+def base(net):
+    return net.split("+")[0]
 
 
 # WIRING
@@ -177,13 +183,16 @@ def build(rows, axis, trunk_pairs, local, ports):
                 via(centre, track, "Metal1", "Metal2")
                 reach.setdefault((item.gate, k + 1, "gate"), []).append(centre)
             x = snap(x + item.width + um(row.gap))
+        for net in row.drains:
+            if "+" in net:
+                reach[net, k, "drain"] = [snap(axis - row.width // 2), snap(axis + row.width // 2)]
     left_edge = min(snap(axis - row.width // 2) for row in rows)
     right_edge = max(snap(axis + row.width // 2) for row in rows)
 
     # TRUNKS
     levels = {}
     for (net, _, _), y in tracks.items():
-        levels.setdefault(net, []).append(y)
+        levels.setdefault(base(net), []).append(y)
     trunks = {net: [um(x)] for net, x in local.items()}
     for index, pair in enumerate(trunk_pairs):
         offset = um(2.5) + (index + 1) * um(TRUNK_PITCH)
@@ -193,7 +202,7 @@ def build(rows, axis, trunk_pairs, local, ports):
     for net, found in levels.items():
         assert net in trunks or len(found) == 1 or net.endswith("@"), f"{net} needs a trunk"
     for key, xs in reach.items():
-        net, track = key[0], tracks[label(key[0]), key[1], key[2]]
+        net, track = base(key[0]), tracks[label(key[0]), key[1], key[2]]
         ends = xs + trunks.get(net, [])
         spare = snap(max(0, um(0.8) - (max(ends) - min(ends) + 290)) // 2 + 5)  # Metal2 area
         rect(METAL2, min(ends) - 145 - spare, track - 100, max(ends) + 145 + spare, track + 100)
@@ -360,7 +369,7 @@ LATCH_CORE_P = Row([
     pmos(["avdd", "top"], "clock", "1u", "0.5u"),
     pmos(["stack_p", "top", "stack_p", "top", "stack_p"], "outn", "8u", "0.5u", 4),
     pmos(["stack_p", "decide_p"], "decide_n", "2u", "0.3u"),
-], well=True, drains=["decide_n", "stack_n", "avdd", "top", "stack_p", "decide_p"])
+], well=True, drains=["avdd+shield", "decide_n", "stack_n", "top", "stack_p", "decide_p", "avdd"])
 
 LATCH_DETECT_P = Row([
     p_switch("set", "high_p_b", "0.6u"),

@@ -1,0 +1,86 @@
+Comparator layout
+=================
+
+rotsar_comparator (preamplifier, trim DAC and latch) is drawn by layout/rotsar_comparator.py, a KLayout
+script that places the kit's PCells in rows and wires them with straight tracks. `make all` writes the GDS
+to build/gds, and `make snapshot` writes layout/rotsar_comparator.png from it. The bias mirror is not
+drawn, so the benches of the drawn cell hold the bias diode as a plain device.
+
+.. image:: ../layout/rotsar_comparator.png
+   :width: 480
+
+Floorplan
+---------
+
+The rows run from the latch at one end to the input pair at the other:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Rows
+     - Contents
+   * - latch
+     - logic PMOS, detector PMOS, core PMOS, ptap1, core NMOS, logic NMOS, ptap1
+   * - preamplifier
+     - loads and logic NMOS, logic PMOS, input short and tail switch
+   * - trim DAC
+     - 8 rows of 8 units with their switches, an ntap1 row after the fourth
+   * - tail
+     - 5 rows of the 4 um tail fingers
+   * - input pair
+     - two rows, ABBAABBA over BAABBAAB, a dummy at each end
+
+- Each channel between two rows holds one Metal2 track for every gate net of the row on one side and
+  every source or drain net of the row on the other, with Metal1 stubs from the devices. Nets that
+  leave their channel go to Metal3 trunks on either side, and the outputs, the latch's inner nodes and the
+  equaliser's delay node run in Metal3 columns mirrored about the axis.
+- The output, delay and integration capacitors are cap_cmim plates over the NMOS rows and the latch.
+- The loads are split into two fingers a side, placed ABBA. The trim units are placed by bit reversal
+  over the 64 places, which spreads groups 5 and 4 over every row and column. The 8 units of group 3 share
+  one column, groups 2 to 0 sit in the column nearest the middle, and the half unit sits in the last row.
+  Odd columns are mirrored. A unit's own drain and steering nodes are short Metal2 pieces that share one
+  track a channel.
+
+Symmetry measures
+-----------------
+
+The figures are the extracted coupling capacitance of one net to another, summed per pair of nets.
+
+- vip and vin run innermost, with avss outside them, and vbp runs between the avss and avdd trunks.
+  vip and vin each see under 1.1 fF of any net that moves in a conversion.
+- The latch core row has an avdd track on either side of its nets. The decide nodes carry 16.8 and
+  17.1 fF and the stack nodes 10.8 and 11.1 fF, and the latch's top node couples 2.3 fF to each stack node.
+- outp and outn carry about 200 fF each of wiring, most of it the trim array's output tracks.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Check
+     - Tool
+     - Result
+   * - DRC
+     - the kit's KLayout deck, through signoff
+     - no errors
+   * - LVS
+     - netgen, through signoff
+     - match, 17 ports
+   * - extraction
+     - Magic, capacitance only, through signoff
+     - every comparator row runs on it
+   * - LU.b substrate-tie distance, 20 um
+     - python3 -m rotsar.rules lu_b
+     - farthest N+ 11.1 um from a tie
+   * - wide-line spacing M1.e to M5.f, TM2.bR
+     - python3 -m rotsar.rules spacing
+     - all met
+
+The kit's KLayout deck holds neither LU.b nor the wide-line spacing rules, so rotsar/rules.py measures
+them on the GDS, and `make test` runs both. The planted fault tie_row_dropped in signoff/comparator.toml
+leaves a ptap1 row out and must make the LU.b script fail.
+
+The cell measures 48200 um2 (signoff run signoff/comparator.toml, 2026-12-25).

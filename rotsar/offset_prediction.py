@@ -22,7 +22,7 @@ DEVICES = {
     "pair_n": (f"{PREAMP}.xin_n", "pmos"),
     "load_p": (f"{PREAMP}.xload_p", "nmos"),
     "load_n": (f"{PREAMP}.xload_n", "nmos"),
-    **{f"unit{bit}": (f"{TRIM}.xunit{bit}", "pmos") for bit in range(5, -1, -1)},
+    **{f"unit{bit}": (f"{TRIM}.xunit{bit}_0", "pmos") for bit in range(5, -1, -1)},
     "latch_pair": (f"{LATCH}.xin_p", "pmos"),
     "cross_p": (f"{LATCH}.xcross_pp", "pmos"),
     "cross_n": (f"{LATCH}.xcross_np", "nmos"),
@@ -98,7 +98,7 @@ def predict(point, coefficients):
     loads = point.gm_load / point.gm_pair * math.hypot(vt, point.current_load / point.gm_load * beta)
 
     # Every group of the trim DAC steers its current into one load, so each adds its own current error.
-    # A group is one device, so its sigma is that of a pair over the square root of two.
+    # A group's sigma is that of a pair of its area over the square root of two.
     current = 0.0
     for group in point.groups:
         vt, beta = sigmas(coefficients, "pmos", group.area)
@@ -145,6 +145,13 @@ def one(log, name):
     return found[0]
 
 
+def unit_group(value, area, bit):
+    # The DAC draws every unit as its own device, so the probe reads one unit and the group holds 2**bit of
+    # them. Pelgrom's law gives the group the same sigma as one device of the whole area.
+    units = 2 ** bit
+    return Group(units * value(f"unit{bit}", "gm"), units * value(f"unit{bit}", "ids"), units * area(f"unit{bit}"))
+
+
 def read_point(log, corner_name):
     outp, outn = spice.values(log, "v(xcomparator.outp)"), spice.values(log, "v(xcomparator.outn)")
     if len(outp) != 3 or len(outn) != 3:
@@ -169,8 +176,7 @@ def read_point(log, corner_name):
                  gm_pair=mean(("pair_p", "pair_n"), "gm"), current_pair=mean(("pair_p", "pair_n"), "ids"),
                  gm_load=mean(("load_p", "load_n"), "gm"), current_load=mean(("load_p", "load_n"), "ids"),
                  area_pair=area("pair_p"), area_load=area("load_p"),
-                 groups=tuple(Group(value(f"unit{bit}", "gm"), value(f"unit{bit}", "ids"), area(f"unit{bit}"))
-                              for bit in range(5, -1, -1)),
+                 groups=tuple(unit_group(value, area, bit) for bit in range(5, -1, -1)),
                  area_latch_pair=area("latch_pair"), area_cross_p=area("cross_p"), area_cross_n=area("cross_n"),
                  gain=gain, common_mode=(outp[0] + outn[0]) / 2, outputs=(outp[0], outn[0]))
 

@@ -94,6 +94,17 @@ def test_read_point():
     assert len(point.groups) == 6
 
 
+def test_groups_scale_one_unit():
+    groups = offset_prediction.read_point(log(), "tt").groups
+    assert [group.current for group in groups] == pytest.approx([5e-7 * 2 ** bit for bit in range(5, -1, -1)])
+    assert groups[0].area == pytest.approx(32 * 2.0)
+    assert groups[-1].gm == pytest.approx(1e-5)
+
+
+def test_probes_name_the_first_unit():
+    assert probe_name("unit5", "gm") == "@n.xcomparator.xtrim.xunit5_0.nsg13_lv_pmos[gm]"
+
+
 def test_inverted_gain():
     with pytest.raises(FitError, match="gain"):
         offset_prediction.read_point(log(((0.32, 0.32), (0.31929, 0.32071), (0.32071, 0.31929))), "tt")

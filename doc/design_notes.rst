@@ -120,6 +120,11 @@ Comparator speed and noise
 - A scratch copy with ten times the output capacitance reads 385 ns at ss_cold, still inside the 400 ns
   row because the equaliser's fixed hold is a smaller share of the longer settling. Twenty times reads
   731 ns and misses the row, so the row does see the preamplifier's speed.
+- On the extracted cell, with the trim DAC's output wires adding about 100 fF to each output, 150 fF
+  output capacitors gave 117 ns at ss_cold. 96 fF capacitors and a 73 fF delay capacitor give 99.0 and
+  72.0 ns at ss_cold (1 mV above and below the threshold) and 91.6 and 57.7 ns at tt (signoff sim
+  decision on the extracted cell, 2026-12-25). The noise estimate at ff_hot is then 300.7 uV against the
+  310 uV stretch row (signoff sim comparator_noise, same day).
 - The latch's integration window is only 0.5 ns at ff_hot, because the stack nodes carry a few femtofarads,
   and its noise at the preamplifier input was 330 uV there, 431 uV with the preamplifier (row 450 uV).
   20 fF of cap_cmim on each stack node lengthens the window to 0.9 ns at ff_hot and 2.8 ns at ss_cold. The
@@ -186,8 +191,9 @@ These are design targets of the plan, not limits of the specification. Each is l
 - Latch power is about 0.145 uW at tt against 0.05 uW. The preamplifier and trim DAC draw 0.78 uW at 56%
   enable duty against 0.87 uW, and the whole converter stays near 1 uW.
 - The input pair's Vsd at 0.05 V common mode clears its saturation voltage by 18 mV at ff, 1.08 V, 70 C and
-  by -12 mV at sf, 70 C, against 50 mV. The gain moves by only 1.3% between 0.45 V and 0.05 V there, and
-  offset_shift stays within one search step.
+  by -12 mV at sf, 70 C, against 50 mV. On the extracted comparator the gain falls by 7.8% from 0.45 V to
+  0.05 V at sf, 70 C and by 2.4% at ff, 1.08 V, 70 C (doc/crossings.rst). offset_shift, which would see
+  this as a threshold move, stays within one search step at the CI corners and is not run at the crossings.
 - The residual offset after calibration reaches 0.97 mV at tt and ff_hot in the CI run, against 0.9 mV.
   The limit of the specification is 1.5 mV.
 - The plate leakage at ff_hot is about 130 pA at 0.05 V, of which 17 pA is the short and about 50 pA gate

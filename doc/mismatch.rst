@@ -1,0 +1,200 @@
+Mismatch
+========
+
+The comparator's offset before trim comes from mismatch in the preamplifier's input pair and diode loads, in
+the trim DAC units and in the StrongARM latch, whose offset is divided by the preamplifier gain. The hand
+prediction in design_notes.rst gives 2.1 mV at tt with the kit's coefficients, and comparator_offset
+measured 1.40 mV in the CI run of 2026-12-25. We fitted the coefficients from our own device sizes, redid
+the prediction with them and split the simulated offset between the latch and the rest of the comparator.
+
+Runs
+----
+
+Every run below is from 2026-12-25 and outside CI, with at most two ngspice jobs on a shared 8-core machine.
+The comparator runs use the schematic cells.
+
+.. code-block:: sh
+
+   make mismatch-fit
+   python3 -m rotsar.offset_split --corner tt --samples 30 --jobs 2 --out build/offset_split
+
+make mismatch-fit writes build/mismatch_fit/coefficients.txt and build/mismatch_fit/prediction.txt in about
+19 s. The split wrote build/offset_split/split.txt after 69 minutes of wall time (4143 s) for the draw
+checks and 150 threshold searches, with the machine's load average between 7 and 15.
+
+The first make mismatch-fit stopped in offset_prediction with "no such device or model name
+n.xcomparator.xtrim.xunit5.nsg13_lv_pmos". The trim DAC now has one device for each unit (xunit5_0 and so
+on), and the tool still probed one device for each group. The split stopped at the same operating point.
+offset_prediction was then changed to read one unit of each group, and the make target
+passed. The split had already been started through a scratch copy of offset_prediction that reads the 64
+units one by one. The split takes only the gain, the gm of the pair and the load, the output voltages and
+the device areas from that point, and the five variant netlists it built are the same, comments aside, as
+those the current offset_prediction builds.
+
+The sensitivity run (offset_split --sensitivity with --coefficients build/mismatch_fit/coefficients.txt) was
+not done. It makes one fine threshold search for the nominal comparator and one for each of the 340 kit
+devices of the comparator. One search took 76 s on one core, so the run needs about 3.6 h on two jobs. The
+one search made for that estimate, of the comparator without mismatch, gave a threshold of -0.44 mV.
+
+Fitted coefficients
+-------------------
+
+benches/mismatch_fit_deck.py places 200 diode-connected pairs of each of the comparator's eight device sizes
+in one deck at tt with mismatch (seed 1). The threshold of a device is its gate voltage at 100 nA per
+square, and beta comes from the square law between two currents in strong inversion. Each coefficient is the
+pair-weighted mean of sigma times sqrt(W L) over the sizes of one device type, for the sigma of a pair's
+difference. The kit's values are the parameters of sg13g2_moslv_mismatch.lib times sqrt(2), which is how
+offset_prediction reads them.
+
+===========================  ======  ==============  =====
+Coefficient                  Fitted  Standard error  Kit
+===========================  ======  ==============  =====
+A_vt, sg13_lv_pmos (mV um)   3.119   0.064           3.111
+A_vt, sg13_lv_nmos (mV um)   5.612   0.198           5.515
+A_beta, sg13_lv_pmos (% um)  1.111   0.023           0.467
+A_beta, sg13_lv_nmos (% um)  1.080   0.038           0.707
+===========================  ======  ==============  =====
+
+The PMOS fit rests on 1200 pairs and the NMOS fit on 400. Each size on its own gives the following sigma of
+the pair difference and the coefficient that sigma implies.
+
+==========  ============  ========  =======  ============  ========  =============
+Size        Model         W/L (um)  Vt (mV)  A_vt (mV um)  Beta (%)  A_beta (% um)
+==========  ============  ========  =======  ============  ========  =============
+input_pair  sg13_lv_pmos  16/2      0.566    3.204         0.159     0.902
+load        sg13_lv_nmos  2/8       1.482    5.928         0.325     1.299
+trim_unit   sg13_lv_pmos  0.4/4     2.464    3.117         1.245     1.574
+latch_pair  sg13_lv_pmos  8/0.5     1.639    3.278         0.640     1.280
+cross_p     sg13_lv_pmos  2/0.3     4.027    3.119         1.145     0.887
+cross_n     sg13_lv_nmos  2/0.5     5.295    5.295         0.861     0.861
+tail        sg13_lv_pmos  66/4      0.182    2.954         0.079     1.282
+bias_diode  sg13_lv_pmos  13.2/4    0.419    3.046         0.102     0.741
+==========  ============  ========  =======  ============  ========  =============
+
+The threshold coefficients agree with the kit's within about one standard error. The beta coefficients are
+1.5 to 2.4 times the kit's, and the PMOS sizes alone range from 0.74 to 1.57 % um, so beta mismatch does not
+follow one area law at these sizes. The kit also draws a width and a length mismatch (4 nm and 2 nm) that is
+not in its beta coefficient and that the fit cannot tell apart from beta.
+
+Hand prediction
+---------------
+
+offset_prediction takes the operating point at trim code 32 and sums the terms below at the comparator
+input. The latch's offset at its own input is the latch pair's threshold difference plus 0.3 of each
+cross-coupled pair's, and it is referred to the comparator input through the preamplifier's DC gain.
+
+=======  =====  ============  ============
+Corner   Gain   gm pair (uS)  gm load (uS)
+=======  =====  ============  ============
+tt       1.421  13.208        9.070
+ss_cold  1.424  14.141        9.706
+ff_hot   1.430  11.875        8.080
+=======  =====  ============  ============
+
+Offset sigma in mV:
+
+=======  ============  =====  =====  ========  ===============  ===============  =====
+Corner   Coefficients  Pair   Loads  Trim DAC  Latch, at latch  Latch, referred  Total
+=======  ============  =====  =====  ========  ===============  ===============  =====
+tt       kit           0.551  0.951  0.173     2.571            1.809            2.124
+tt       fitted        0.556  0.974  0.174     2.594            1.825            2.149
+ss_cold  kit           0.551  0.950  0.174     2.571            1.805            2.120
+ss_cold  fitted        0.556  0.972  0.175     2.594            1.821            2.145
+ff_hot   kit           0.551  0.944  0.171     2.571            1.797            2.110
+ff_hot   fitted        0.558  0.968  0.173     2.594            1.813            2.136
+=======  ============  =====  =====  ========  ===============  ===============  =====
+
+The fitted coefficients move the total by less than 0.03 mV, so the gap to the measurement does not come
+from the coefficients. The gain is 1.42 at tt rather than the 1.45 in design_notes.rst, which leaves the 2.1
+mV unchanged. The prediction is nearly flat over the corners, whereas the CI run measured 1.40, 1.13 and
+2.06 mV at tt, ss_cold and ff_hot. The split was run at tt only and says nothing about that spread.
+
+Offset split
+------------
+
+offset_split runs the threshold search of comparator_offset at the middle trim code on variants of the
+comparator in which mismatch is switched off in some devices. A device without mismatch is followed by an
+unconnected copy that takes its random draws, so every other device keeps the sample it has in the full
+comparator, and the run checks this against the full comparator's draws. Seeds 1 to 30 were used.
+
+===========  ===========================================================================
+Variant      Mismatch in
+===========  ===========================================================================
+full         every device
+latch        the latch only
+outside      the preamplifier, trim DAC and bias, with the latch matched
+latch_ideal  the latch only, behind the preamplifier's DC Thevenin equivalent with 1 Ohm
+latch_rc     as latch_ideal, with gain / gm pair (108 kOhm)
+===========  ===========================================================================
+
+The Thevenin equivalent is the operating-point output voltage plus half the gain times the input on each
+output, behind the stated source resistance. The preamplifier's MOS are disconnected and keep only their
+draws, and its load capacitors stay.
+
+Thresholds over the 30 samples at tt:
+
+===========  =========  ==========  =================  ===================
+Variant      Mean (mV)  Sigma (mV)  95% interval (mV)  Sigma at latch (mV)
+===========  =========  ==========  =================  ===================
+full         -0.646     1.539       1.225 to 2.069
+latch        -0.508     1.458       1.161 to 1.960     2.071
+outside      -0.588     0.755       0.602 to 1.016
+latch_ideal  -0.525     1.385       1.103 to 1.863     1.968
+latch_rc     -0.537     1.468       1.169 to 1.974     2.087
+===========  =========  ==========  =================  ===================
+
+The CI figure of 1.40 mV lies inside the interval of the full variant. The difference between the two was
+not traced further.
+
+The parts add. The full threshold minus the latch and outside thresholds has a sigma of 0.068 mV, and the
+latch and outside thresholds correlate by -0.126. That difference has a mean of 0.45 mV, which is the
+nominal threshold of -0.44 mV with its sign changed, because each of the three variants contains the nominal
+threshold once. The latch behind the real preamplifier follows latch_rc with a slope of 1.005 and a
+correlation of 0.998, and latch_ideal with a slope of 1.051. The preamplifier's output resistance therefore
+raises the latch's share by about 5%, and the RC stand-in reproduces it.
+
+Where the gap comes from
+------------------------
+
+The hand prediction at tt splits into 1.81 mV from the latch and 1.11 mV from the pair, loads and trim DAC.
+The split measured 1.46 and 0.76 mV for the same parts. offset_split also regresses each variant's
+thresholds on the drawn threshold differences of the five pairs that the hand prediction names. The table
+gives the magnitude of each slope at the comparator input, since the hand prediction has no signs. Its
+standard error was computed from the draws and thresholds of the same 30 samples. The last two columns give
+each pair's contribution, the slope times the kit's sigma of that pair's threshold difference.
+
+==========  =======  ============  ==============  ==============  ==============  =========  ==========
+Pair        Variant  Hand (mV/mV)  Split (mV/mV)   Kit sigma (mV)  Drawn rms (mV)  Hand (mV)  Split (mV)
+==========  =======  ============  ==============  ==============  ==============  =========  ==========
+input pair  outside  1.000         0.908 +- 0.103  0.550           0.573           0.55       0.50
+loads       outside  0.687         0.648 +- 0.056  1.379           1.015           0.95       0.89
+latch pair  latch    0.704         0.763 +- 0.080  1.556           1.215           1.10       1.19
+cross p     latch    0.211         0.146 +- 0.021  4.017           4.269           0.85       0.59
+cross n     latch    0.211         0.030 +- 0.015  5.515           5.799           1.16       0.17
+==========  =======  ============  ==============  ==============  ==============  =========  ==========
+
+The regression leaves a residual sigma of 0.436 mV in the latch variant and 0.292 mV in the outside variant,
+which covers the trim DAC, the tail and every other device the hand prediction leaves out. With the kit's
+sigmas for the five pairs and these residuals, the regressions give 1.40 mV for the latch, 1.07 mV for the
+outside part and 1.56 mV for the full comparator. The latch_ideal and latch_rc regressions give the same
+slopes as the latch one within their standard errors.
+
+From these runs the gap has two causes.
+
+- The hand prediction overstates the latch. It refers 0.3 of each cross-coupled pair's threshold difference
+  to the latch input, but the NMOS cross pair moves the threshold by only 0.03 mV per mV at the comparator
+  input against 0.211, and the PMOS cross pair by 0.146. The NMOS cross pair alone makes 1.16 mV of the
+  hand's 1.81 mV and about 0.17 mV in the simulation. The latch pair itself is close to the hand value, and
+  the regression residual of 0.44 mV, which holds the latch devices outside the three pairs, is not in the
+  hand prediction. The result is 1.40 mV for the population against 1.81 mV by hand, and 1.46 mV in the
+  sample.
+- The outside part is low in this sample rather than in the formula. Its slopes agree with the hand values
+  within their standard errors, and with the kit's sigmas they give 1.07 mV against 1.11 mV by hand. The
+  loads' threshold differences in seeds 1 to 30 have an rms of 1.015 mV against the kit's sigma of 1.379 mV
+  (1.482 mV in the fit's 200 pairs of that size), and that accounts for most of the drop to 0.76 mV.
+
+The regression on the full variant, with five slopes from 30 samples, gives smaller slopes for the input
+pair (0.612 +- 0.194) and the loads (0.460 +- 0.104) than the outside variant does. The population estimate
+for the whole comparator therefore lies between 1.56 mV from the full regression and 1.76 mV from the latch
+and outside regressions together. Both stay well below the 2.12 mV of the hand prediction, and the
+difference is carried by the cross-coupled pairs of the latch.

@@ -204,8 +204,20 @@ These are design targets of the plan, not limits of the specification. Each is l
 Run times
 ---------
 
-The CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1336 s wall and
-173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90 runs, then comparator_offset at
-506 s. One calibration sample takes about 73 s and one comparator_offset sample 30 to 36 s on one core. One
-converter corner takes 375 to 387 s in that run, with the three corners side by side, and 426 s alone at
-tt in signoff sim.
+With the drawn comparator every comparator bench simulates Magic's extracted netlist, which holds 557
+transistors against the 348 instances of the comparator's schematic. Magic gives every finger its own device
+(the tail alone is 165), and the trim DAC holds 256 unit and switch transistors. On 2026-12-25, with other
+runs sharing the machine (load average 10 to 15 on 8 cores), one comparator_offset sample took about 6.3
+minutes and the conversion bench at tt 58 minutes, against 30 to 36 s and 6.5 minutes for the first cut. A
+clean-clone `.ci/run` started that day had finished only the conversion at tt and had started 53 of the 90
+comparator_offset samples after 62 minutes, and it was stopped there, so no whole CI run exists on the drawn
+comparator. One decision transient of 2.4 us took about 60 s on the comparator's schematic and 108 s on its
+extracted netlist on the same loaded machine. In that conversion run the co-simulation logged a time reversal
+in the Icarus shim at 14.17 us, where ngspice rejected a time step that the engine had already passed. The run
+went on to its end, and its figures were not read.
+
+The first cut's CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores, comparator from
+its schematic) took 1336 s wall and 173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90
+runs, then comparator_offset at 506 s. One calibration sample takes about 73 s and one comparator_offset
+sample 30 to 36 s on one core. One converter corner takes 375 to 387 s in that run, with the three corners
+side by side, and 426 s alone at tt in signoff sim.

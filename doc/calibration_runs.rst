@@ -66,7 +66,7 @@ It stopped within a second with this error:
 
    SIGNOFF ERROR: rotsar_preamp is not in library.cells and has no [[cell]] entry
 
-The record still lists the comparator's blocks (rotsar_preamp, rotsar_trimdac and rotsar_latch) as the
+The record listed the comparator's blocks (rotsar_preamp, rotsar_trimdac and rotsar_latch) as the
 cells of its bench. They stopped being cells of signoff/rotsar.toml when the comparator benches moved to
 the drawn comparator. The record now lists rotsar_comparator, rotsar_bias and rotsar_bootstrap, as the
 calibration bench does. The figures below come from a copy of the record with that list and no other

@@ -9,8 +9,8 @@ from rotsar import spice, threshold
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 600e3
 RESET_RELEASE = 2.25 * PERIOD
-CAL_DONE = 21 * PERIOD  # cycle 0 starts 4 periods in, behind the reset synchroniser
-SEARCH_START = 7 * PERIOD  # the short closes at 5 periods and the first comparison starts two later
+CAL_DONE = 20.5 * PERIOD  # cycle 0 starts 3.5 periods in, behind the reset synchroniser
+SEARCH_START = 6.5 * PERIOD  # the short closes at 4.5 periods and the first comparison starts two later
 STOP = 22 * PERIOD
 COMMON_MODES = (0.45, 0.05)
 HELD_INPUT = 0.7
@@ -48,10 +48,12 @@ def deck(supply, differential):
         f".param period={PERIOD:.6e}",
         "",
         "* SUPPLIES",
-        "vavdd avdd 0 {vdd}",
-        "vdvdd dvdd 0 {vdd}",
+        "* The run starts at power-up, as the conversion bench does. With the drawn comparator the operating",
+        "* point failed in two of 30 mismatch samples at tt.",
+        "vavdd avdd 0 pwl(0 0 100n {vdd})",
+        "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
         "vavss avss 0 0",
-        "iref ibias avss 200n",
+        "iref ibias avss pwl(0 0 100n 200n)",
         "",
         "* BIAS AND COMPARATOR",
         # Mismatch is drawn instance by instance in deck order, and the threshold search runs in an
@@ -79,7 +81,8 @@ def deck(supply, differential):
         "Xwire_n vin avss cparasitic c=71f",
         "",
         "* CLOCK, RESET AND ENGINE",
-        "vclock clk avss pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})",
+        "* The first edge comes half a period after power-up, once the start-up transient has settled.",
+        "vclock clk avss pulse(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})",
         f"vreset rst_n avss pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 5e-9:.6e} {{vdd}})",
         f"Xlogic clk rst_n cmp valid sample cal_short {dacs}",
         f"+ {trims} half latch_clk pre_en {codes} done cal_done dvdd avss rotsar_logic",
@@ -87,7 +90,7 @@ def deck(supply, differential):
         ".control",
         "set num_threads=1",
         f"save cal_done done half cal_short avdd vip vin {trims}",
-        f"tran 20n {STOP:.6e}",
+        f"tran 20n {STOP:.6e} uic",
         f"meas tran cal_time when v(cal_done)={0.5 * supply:g} rise=1",
         f"let read_time = cal_time + {0.5 * PERIOD:.6e}",
         *(f"meas tran trim_level{bit} find v(trim{bit}) at=$&read_time" for bit in range(6)),
@@ -204,7 +207,7 @@ def read_calibration(log):
     supply = one(log, "supply")
     cal_time = one(log, "cal_time")
     if abs(cal_time - CAL_DONE) > 0.05 * PERIOD:
-        raise ReadError(f"cal_done at {cal_time / PERIOD:.3f} clock periods, not {CAL_DONE / PERIOD:.0f}")
+        raise ReadError(f"cal_done at {cal_time / PERIOD:.3f} clock periods, not {CAL_DONE / PERIOD:.1f}")
     for name in ("half_level", "short_level", "done_peak"):
         if one(log, name) > 0.1 * supply:
             raise ReadError(f"{name} of {one(log, name)} V after calibration")

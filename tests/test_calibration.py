@@ -7,7 +7,7 @@ HIGH = 1.19
 LOW = 2e-8
 
 
-def log(code=35, cal_periods=21.0, half=LOW, short=LOW, done=0.0, skip=None, twice=None):
+def log(code=35, cal_periods=20.5, half=LOW, short=LOW, done=0.0, skip=None, twice=None):
     """Calibration log as ngspice prints it, trim lines read after cal_done."""
     lines = [f"cal_time            =  {cal_periods * bench.PERIOD:.6e}"]
     lines += [f"trim_level{bit}         =  {HIGH if (code >> bit) & 1 else LOW:.6e}" for bit in range(6)]
@@ -53,8 +53,8 @@ def test_read_calibration():
 
 
 @pytest.mark.parametrize("text", [
-    log(cal_periods=20.0),
-    log(cal_periods=22.0),
+    log(cal_periods=19.5),
+    log(cal_periods=21.5),
     log(half=HIGH),
     log(short=HIGH),
     log(done=HIGH),

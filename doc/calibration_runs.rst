@@ -399,7 +399,11 @@ The logs are build/neighbours/spec/neighbours/tt_sample_15/calibration.log and t
 Sample 15's deck was run again in a fresh ngspice process (build/neighbours_retry15) and failed in the
 same way after 565 s, so the failure is reproducible. The calibration bench
 builds the same deck apart from its file paths, so the CI rows offset_after_calibration and offset_shift
-are expected to fail at tt samples 15 and 19 as well. No CI run has checked this yet.
+would fail at tt samples 15 and 19 as well.
+
+The calibration deck now starts at power-up, as the conversion bench does (doc/design_notes.rst). Sample
+15's deck, changed in the same way and run on its own, finds code 31, and sample 14's keeps code 36.
+Sample 19 and the 30-sample rows have not been run again.
 
 Short that never closes
 -----------------------

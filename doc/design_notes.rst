@@ -171,6 +171,14 @@ nets.
   (0.22 um at 8 um, none at 10 um), so a strap that overlapped the plate by 0.1 um left an 8 um delay
   capacitor open and LVS failed. The strap now meets the cell's own TopMetal1.
 
+- In make neighbours on the drawn comparator, the calibration deck lost its operating point in mismatch
+  samples 15 and 19 at tt (gmin and source stepping failed, with convergence trouble at the engine's input
+  bridges for cmp and valid). The deck now starts at power-up, as the conversion bench does: the supplies
+  and the bias current ramp up in 100 ns from zero node voltages, and the first clock edge comes half a
+  period later. Sample 15's deck then runs and finds code 31, and sample 14 keeps its code 36. With the
+  supplies ramped but the first edge still at zero, sample 14 found code 20 with 15 mV left on the plates,
+  so the later edge is needed as well. Every event of the search now comes half a period earlier.
+
 Benches
 ~~~~~~~
 

@@ -403,7 +403,9 @@ would fail at tt samples 15 and 19 as well.
 
 The calibration deck now starts at power-up, as the conversion bench does (doc/design_notes.rst). Sample
 15's deck, changed in the same way and run on its own, finds code 31, and sample 14's keeps code 36.
-Sample 19 and the 30-sample rows have not been run again.
+With that change, signoff sim signoff/rotsar.toml calibration --corner tt --samples 19 ran every sample,
+15 and 19 included, with a residual of at most 0.53 mV (sample 14) and an offset shift of at most
+0.0625 mV. The 30-sample rows at the three corners have not been run again.
 
 Short that never closes
 -----------------------

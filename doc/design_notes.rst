@@ -177,7 +177,9 @@ nets.
   and the bias current ramp up in 100 ns from zero node voltages, and the first clock edge comes half a
   period later. Sample 15's deck then runs and finds code 31, and sample 14 keeps its code 36. With the
   supplies ramped but the first edge still at zero, sample 14 found code 20 with 15 mV left on the plates,
-  so the later edge is needed as well. Every event of the search now comes half a period earlier.
+  so the later edge is needed as well. Every event of the search now comes half a period earlier. The
+  calibration bench then ran samples 1 to 19 at tt, 15 and 19 included (signoff sim calibration
+  --samples 19, 2026-12-25), with a residual of at most 0.53 mV.
 
 Benches
 ~~~~~~~

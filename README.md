@@ -35,8 +35,8 @@ mirror, the sampling switches and the arrays are not drawn.
 | differential hold droop over 16 us | 0.4 mV | 0.015 | | | signoff sim sample_hold |
 | top-plate step of bits p8 and n3, smaller | 0.9 | 0.932 | | | signoff sim sample_hold |
 | trim span up and down, smaller of 2 mismatch samples | 20 mV | 30.8 and 30.9 | 27.9 and 28.6 | 33.4 and 34.6 | signoff sim comparator_offset --samples 2 |
-| residual offset after calibration, larger of 2 mismatch samples | 1.5 mV | 0.28 | 0.47 | 0.47 | signoff sim calibration --samples 2 |
-| offset shift from 0.45 V to 0.05 V, larger of 2 mismatch samples | 0.6 mV | 0 | 0.06 | 0 | signoff sim calibration --samples 2 |
+| residual offset after calibration, largest of the mismatch samples | 1.5 mV | 0.53 (19 samples) | 0.47 (2) | 0.47 (2) | signoff sim calibration --samples 19 at tt, 2 at the corners |
+| offset shift from 0.45 V to 0.05 V, largest of the mismatch samples | 0.6 mV | 0.06 (19) | 0.06 (2) | 0 (2) | signoff sim calibration --samples 19 at tt, 2 at the corners |
 | drawn cell alone, wrong decisions at +-2 mV | 0 | 0 | | | signoff run signoff/comparator.toml |
 | idle power, clock stopped and reset held | 0.3 uW | 0.24 | | | signoff sim idle_power |
 

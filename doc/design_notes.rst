@@ -224,7 +224,9 @@ comparator_offset samples after 62 minutes, and it was stopped there, so no whol
 comparator. One decision transient of 2.4 us took about 60 s on the comparator's schematic and 108 s on its
 extracted netlist on the same loaded machine. In that conversion run the co-simulation logged a time reversal
 in the Icarus shim at 14.17 us, where ngspice rejected a time step that the engine had already passed. The run
-went on to its end, and its figures were not read.
+went on to its end, but signoff counts such a run as not measured. A second run (signoff sim conversion
+--corner tt) logged the same reversal at the same time, so the conversion rows give no value on the drawn
+comparator.
 
 The first cut's CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores, comparator from
 its schematic) took 1336 s wall and 173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90

@@ -55,6 +55,9 @@ and the latch 1.83 mV referred through a gain of 1.42). The 30-sample split at t
 smaller than the hand sum assumes, because its cross-coupled pairs move the threshold less (doc/mismatch.rst,
 make mismatch-fit and python3 -m rotsar.offset_split).
 
+The conversion bench does not run on the drawn comparator yet: its co-simulation logs a time reversal in
+the Icarus shim at 14.17 us, and signoff counts the run as not measured (signoff/pending, conversion_cosim).
+
 The first cut, with the comparator from its schematic, gave these figures in its CI run of 2026-12-25
 (`.ci/run` on a clean clone, verdict SIGNOFF OPEN with only the unbuilt rows open). They are kept until
 the drawn comparator has a whole CI run.

@@ -310,8 +310,9 @@ def flipped(stripes, flip):
 
 
 # TRIM UNITS
-# Eight rows of eight units. Bit reversal spreads every group along the array; column 7 holds group 1,
-# group 0 and the half unit, so the columns are turned by 4 to bring them to the middle. Each unit is drawn
+# Eight rows of eight units, placed by bit reversal, which spreads groups 5 and 4 over every row and column
+# but puts group 3 in one column. Column 7 holds groups 2 to 0, so the columns are turned by 4 to bring
+# them to the middle. Each unit is drawn
 # as its source, enable switch and steering pair side by side, joined by short pieces of their own, and odd
 # columns are mirrored so that each row is symmetric.
 TRIM_ROWS, TRIM_COLUMNS = 8, 8
@@ -482,7 +483,8 @@ ROWS = [
     LATCH_LOGIC_P, LATCH_DETECT_P, LATCH_CORE_P,
     "ptap", LATCH_CORE_N, LATCH_LOGIC_N, "ptap", PREAMP_N,
     PREAMP_LOGIC_P, SWITCHES, "ntap",
-    *(trim_row(row) for row in range(4)), "ntap", *(trim_row(row) for row in range(4, 8)), "ntap",
+    *(trim_row(row) for row in range(TRIM_ROWS // 2)), "ntap",
+    *(trim_row(row) for row in range(TRIM_ROWS // 2, TRIM_ROWS)), "ntap",
     *(Row([TAIL], well=True) for _ in range(5)), "ntap",
     pair_row("ABBAABBA"), pair_row("BAABBAAB"),
 ]

@@ -37,9 +37,12 @@ Rsource_n source_n vin 1k
 Xanalog vip vin ibias sample cal_short dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en
 + cmp valid vref avdd 0 rotsar_analog
-Xlogic clk rst_n cmp valid sample cal_short dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
-+ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en
+Xlogic clk rst_n cmp valid sample cal_short dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a dac_p2_a dac_p1_a dac_p0_a
++ dac_n8_a dac_n7_a dac_n6_a dac_n5_a dac_n4_a dac_n3_a dac_n2_a dac_n1_a dac_n0_a trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cal_done dvdd 0 rotsar_logic
+Xdac_buffers dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a dac_p2_a dac_p1_a dac_p0_a
++ dac_n8_a dac_n7_a dac_n6_a dac_n5_a dac_n4_a dac_n3_a dac_n2_a dac_n1_a dac_n0_a
++ dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dvdd 0 rotsar_dac_buffers
 
 .control
 * The run starts from zero node voltages, as at power-up. The plates float in hold, so an operating

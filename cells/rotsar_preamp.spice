@@ -9,7 +9,11 @@ Xen_n en_b en avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps
 Xswitch tail en_b tail_drain avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.9u pd=6.9u ; a few mV at 1 uA
 
 * TAIL
-Xtail tail_drain vbp avdd avdd sg13_lv_pmos w=66u l=4u ng=165 as=9.96p ad=9.96p ps=116u pd=116u ; five bias diodes in 0.4 um fingers, 1 uA
+* 54 fingers of 0.4/1 um, 1 uA. The fingers keep the diode's 0.4 um width, since width moves the current per
+* square by 25 to 45% from tt to ff, and take a shorter length, which gives 0.77 of the diode's current
+* per square at tt and 0.75 to 0.81 from ss 0 C to ff 70 C. Five diodes' worth of 0.4/4 um fingers, 165,
+* made the extracted comparator slow to simulate, and the tail needs no matching.
+Xtail tail_drain vbp avdd avdd sg13_lv_pmos w=21.6u l=1u ng=54 as=4.224p ad=4.224p ps=21.92u pd=21.92u
 
 * INPUT PAIR
 * The n-well is on avdd, so the body effect raises Vsg and keeps the pair saturated at 0.05 V common mode.
@@ -21,10 +25,11 @@ Xin_n outp vin tail avdd sg13_lv_pmos w=16u l=2u ng=8 as=2.7p ad=2.7p ps=20.7u p
 * W/L = 1/4 holds gm/Id of the load near half that of the pair (gain about 1.45) and the outputs near 0.32 V.
 Xload_p outp outp avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xload_n outn outn avss avss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* With the trim array's output wires (about 100 fF each, drawn), the outputs carry about 250 fF, which sets
-* the noise bandwidth. 150 fF here as well made the extracted comparator 15 ns slower than its 100 ns target.
-Xcap_p outp avss cap_cmim w=8u l=8u ; 96 fF
-Xcap_n outn avss cap_cmim w=8u l=8u
+* 135 fF each. With the outputs' own wiring, about 75 fF to the supplies and 38 fF between them (drawn),
+* they set the noise bandwidth: at 96 fF the comparator's noise estimate read 315 uV at ff_hot against
+* the 310 uV that the model's 59 dB needs.
+Xcap_p outp avss cap_cmim w=9.5u l=9.5u
+Xcap_n outn avss cap_cmim w=9.5u l=9.5u
 
 * EQUALISER
 * The outputs are shorted while the preamplifier is off and for 22 to 44 ns after it starts (ff_hot to

@@ -1,17 +1,33 @@
 """Types out cells/rotsar_trimdac.spice, the 6-bit and half-unit current trim DAC, one line a device.
 
-Every unit is its own current source with its own enable switch and its own pair of steering switches,
-so the long wires of the array belong to the outputs, equal on both sides and the same at every code.
+The DAC is built of segments: eight unit fingers side by side, or fewer for the small groups, with one
+enable switch and one pair of steering switches. A segment's fingers share one short drain strip, so the
+node that rises to avdd while the preamplifier is off stays local, and the long wires of the array belong
+to the outputs, equal on both sides and the same at every code.
 Run: python3 cells/rotsar_trimdac.py
 """
 from pathlib import Path
 
 TARGET = Path(__file__).with_suffix(".spice")
-# (name, bit, units): the half unit has no outn path and stops when half is LOW.
-GROUPS = [("5", "trim5", 32), ("4", "trim4", 16), ("3", "trim3", 8), ("2", "trim2", 4), ("1", "trim1", 2),
-          ("0", "trim0", 1), ("_half", "half", 1)]
+UNIT_W, UNIT_L = 0.4, 4  # um: one finger, a 33rd of the bias diode
+END, INNER = 0.34, 0.38  # um: diffusion length at a finger row's end and between two fingers (the kit's z1, z2)
+# (segment, bit, fingers): groups 5 to 3 in segments of eight, the small groups one segment each. The half
+# unit steers into outp or nowhere: its outn switch is held off, and its enable stops it when half is LOW.
+SEGMENTS = [*((f"5{part}", "trim5", 8) for part in "abcd"), *((f"4{part}", "trim4", 8) for part in "ab"),
+            ("3", "trim3", 8), ("2", "trim2", 4), ("1", "trim1", 2), ("0", "trim0", 1), ("_half", "half", 1)]
 SWITCH = "w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u"
-UNIT = "w=0.4u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u"
+
+
+def fingers(count):
+    """Size of count unit fingers in one row, avdd on the outer strips and the drain strips shared."""
+    sources = count // 2 + 1
+    drains = count + 1 - sources
+    area_s = UNIT_W * (2 * END + (sources - 2) * INNER) if sources > 1 else UNIT_W * END
+    area_d = UNIT_W * (drains * INNER if count > 1 else END)
+    perimeter_s = 2 * area_s / UNIT_W + (2 if count > 1 else 1) * UNIT_W
+    perimeter_d = 2 * area_d / UNIT_W + (0 if count > 1 else 1) * UNIT_W
+    return (f"w={count * UNIT_W:g}u l={UNIT_L:g}u ng={count} as={area_s:.4g}p ad={area_d:.4g}p "
+            f"ps={perimeter_s:.4g}u pd={perimeter_d:.4g}u")
 
 
 def inverter(output, gate):
@@ -21,15 +37,19 @@ def inverter(output, gate):
             f"ps=0.9u pd=0.9u"]
 
 
-def unit(name, bit, index):
-    tag = f"{name}_{index}"
+def segment(name, bit, count):
     lines = [
-        f"Xunit{tag} source{tag} vbp avdd avdd sg13_lv_pmos {UNIT}",
-        f"Xen{tag} steer{tag} trim_en_b source{tag} avdd sg13_lv_pmos {SWITCH}",
-        f"Xp{tag} outp {bit}_b steer{tag} avdd sg13_lv_pmos {SWITCH}",
+        f"Xunit{name} source{name} vbp avdd avdd sg13_lv_pmos {fingers(count)}",
+        f"Xen{name} steer{name} trim_en_b source{name} avdd sg13_lv_pmos {SWITCH}",
+        f"Xp{name} outp {bit}_b steer{name} avdd sg13_lv_pmos {SWITCH}",
     ]
     if bit != "half":
-        lines.append(f"Xn{tag} outn {bit} steer{tag} avdd sg13_lv_pmos {SWITCH}")
+        lines.append(f"Xn{name} outn {bit} steer{name} avdd sg13_lv_pmos {SWITCH}")
+    else:
+        # Held off, it gives outn the junction and wiring that the half unit's switch gives outp. Without
+        # it outp carried 2.3 fF more than outn, and the outputs' common-mode rise after each start left
+        # a 1 mV differential error that took 150 ns to decay.
+        lines.append(f"Xn{name} outn avdd steer{name} avdd sg13_lv_pmos {SWITCH}")
     return lines
 
 
@@ -42,23 +62,26 @@ def netlist():
         "* Minimum inverters, since each drives only switch gates. Every gate but trim_en_b holds still",
         "* through a conversion.",
         *inverter("trim_en_b", "en"),
-        *(line for _, bit, _ in GROUPS for line in inverter(f"{bit}_b", bit)),
+        *(line for bit in ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "half")
+          for line in inverter(f"{bit}_b", bit)),
         "",
-        "* UNITS",
-        "* A unit is one 0.4/4 um finger, a 33rd of the bias diode, 6 nA at 1.6 um2 for matching.",
-        "* Its enable switch sits at its drain, so the unit's gate and source never move when the",
-        "* preamplifier starts, as for the tail. Only the unit's own drain node, under 2 fF, rises to avdd",
-        "* while the preamplifier is off. Switches at the group wires let 40 to 180 fF per group rise to avdd",
-        "* and come back through switches near their threshold, which moved the outputs for hundreds of ns.",
-        "* The steering pair then meets the outputs' wires, which every unit shares at every code.",
-        "* The switches are of minimum size, because each carries one unit of 6 nA.",
+        "* SEGMENTS",
+        "* A unit is one 0.4/4 um finger, a 33rd of the bias diode, 6 nA at 1.6 um2 for matching. Every",
+        "* finger is 0.4 um wide like the diode's, because a wider one gives 25% to 45% less current per um",
+        "* (tt to ff), which would break the binary weights.",
+        "* A segment's enable switch sits at its fingers' shared drain strip, so their gates and sources never",
+        "* move when the preamplifier starts, as for the tail. Only that strip, a few fF, rises to avdd while",
+        "* the preamplifier is off. Switches at the group wires let 40 to 180 fF per group rise to avdd and",
+        "* come back through switches near their threshold, which moved the outputs for hundreds of ns.",
+        "* Segments of eight keep the charge of each strip near that of eight single units, with a quarter",
+        "* of their switches.",
+        "* The switches are of minimum size, because each carries at most eight units, 48 nA.",
         "* A HIGH bit sends its units into the outp load, which raises outp and pushes cmp towards 1,",
         "* so the threshold moves negative as the code rises (code 63 lowest, code 0 highest).",
     ]
-    for name, bit, count in GROUPS:
-        lines.append(f"* group {name.strip('_')}: {count} unit{'s' if count > 1 else ''}")
-        for index in range(count):
-            lines.extend(unit(name, bit, index))
+    for name, bit, count in SEGMENTS:
+        lines.append(f"* segment {name.strip('_')}: {count} unit{'s' if count > 1 else ''} of {bit}")
+        lines.extend(segment(name, bit, count))
     lines += ["", ".ends rotsar_trimdac", ""]
     return "\n".join(lines)
 

@@ -181,6 +181,36 @@ nets.
   calibration bench then ran samples 1 to 19 at tt, 15 and 19 included (signoff sim calibration
   --samples 19, 2026-12-25), with a residual of at most 0.53 mV.
 
+- Magic gives every finger its own transistor, so the first drawing simulated as 557 transistors: 165 tail
+  fingers of 0.4/4 um and 256 in the per-unit trim DAC. One threshold trial took about 8 s on one core
+  against 1.5 s for the schematic, and a whole CI run did not finish in two hours. The tail is now 54
+  fingers of 0.4/1 um. Its fingers keep the bias diode's 0.4 um width, because a finger of 6.6 um gives 25
+  to 45% less current per um (tt to ff), while a shorter length scales the current per square by a factor
+  that holds over the corners: 0.77 at tt and 0.75 to 0.81 from ss at 0 C to ff at 70 C (ngspice operating
+  points of mirrors off the diode, 2026-12-25). The trim DAC is now built of segments of eight unit fingers,
+  or fewer for the small groups, that share one drain strip, one enable switch and one steering pair.
+  The drawn cell has 287 transistors and one trial takes about 4.2 s.
+- In the segment rows each drain strip's track ran 40 um beside outp's and gave outp 16 fF of coupling to
+  a node that rises to avdd while the preamplifier is off. The outputs' tracks now lie side by side between
+  two avdd tracks. In the preamplifier's NMOS row outp's track lay beside avss and outn's beside short_b;
+  an avss shield track now lies beside outn. The half unit's outp switch has a twin on outn that is held
+  off.
+- Before that last pair of changes outp carried 2.3 fF more than outn, out of about 250 fF. After each
+  start the outputs' common mode rises from 0.14 V to 0.34 V in about 100 ns, and the imbalance turned
+  that rise into a 1 mV differential error that decayed over 150 ns: decision_ns read 156 ns at tt and
+  150 ns at ss_cold, on one sign only. A scratch copy with 2.5 fF more on outn read 74 ns. With the wiring
+  balanced to 0.5 fF the decision reads 65 ns at tt and 84 ns at ss_cold.
+- The outputs' own wiring fell from about 200 to 75 fF per side with the smaller drawing, and the noise
+  estimate rose to 315 uV at ff_hot against the 310 uV stretch. The output capacitors grew from 96 to
+  135 fF (9.5 um square): 306.5 uV at ff_hot.
+- The conversion bench on the drawn comparator logged a time reversal in the Icarus shim at 14.17 us at
+  tt, and after the changes above at 22.50 us, in every run, so signoff counted the conversion rows as not
+  measured. ngspice backs out a time step after the engine has run to its end, and the shim reports a
+  reversal when that step is longer than one unit of Icarus' time precision. The engine holds no delays,
+  and with a precision of 1 ns in place of 1 ps the 83 ps steps that ngspice backs out stay within one
+  unit. The same conversion runs then went to their end with no reversal (signoff sim conversion --corner
+  tt, 2026-12-25, on the earlier drawing and on this one).
+
 Benches
 ~~~~~~~
 
@@ -192,6 +222,15 @@ Benches
 - Driven as in a conversion, a threshold trial took 2.4 s with a 10 ns step limit. A 40 ns limit gives the
   same decisions in 1.5 s, and a 20 ns limit in the calibration run took it from 74 to 54 s, with the same
   trim lines to 1 uV.
+- The calibration deck held the engine's eighteen array-line buffers, which drive nothing there, a sixth of
+  its transistors. They now sit in a subcircuit of their own (rotsar_dac_buffers), which only the benches
+  with the arrays hold.
+- The threshold searches first look where a working comparator's thresholds lie, with the same resolution
+  in fewer trials: the offset within +-8 mV in 7 trials, the top and bottom codes' thresholds within 0 to
+  -64 and 0 to +64 mV in 6 trials each, and the residual after calibration within +-4 mV in 7 trials. A
+  threshold outside its window is searched again over +-64 mV, so a trim that does nothing or moves the
+  wrong way still reaches the span rows. A comparator_offset sample takes 19 trials in place of 24 and a
+  calibration sample 14 in place of 18.
 
 Budgets not met
 ---------------

@@ -25,9 +25,9 @@ The rows run from the latch at one end to the input pair at the other:
    * - preamplifier
      - loads and logic NMOS, logic PMOS, input short and tail switch
    * - trim DAC
-     - 8 rows of 8 units with their switches, an ntap1 row after the fourth
+     - 8 rows of segments with their switches, an ntap1 row after the fourth
    * - tail
-     - 5 rows of the 4 um tail fingers
+     - 2 rows of 27 tail fingers of 0.4/1 um
    * - input pair
      - two rows, ABBAABBA over BAABBAAB, a dummy at each end
 
@@ -36,11 +36,11 @@ The rows run from the latch at one end to the input pair at the other:
   leave their channel go to Metal3 trunks on either side, and the outputs, the latch's inner nodes and the
   equaliser's delay node run in Metal3 columns mirrored about the axis.
 - The output, delay and integration capacitors are cap_cmim plates over the NMOS rows and the latch.
-- The loads are split into two fingers a side, placed ABBA. The trim units are placed by bit reversal
-  over the 64 places, which spreads groups 5 and 4 over every row and column. The 8 units of group 3 share
-  one column, groups 2 to 0 sit in the column nearest the middle, and the half unit sits in the last row.
-  Odd columns are mirrored. A unit's own drain and steering nodes are short Metal2 pieces that share one
-  track a channel.
+- The loads are split into two fingers a side, placed ABBA. Each trim row is one segment of eight unit
+  fingers with its enable switch and steering pair, or groups 2, 1 and 0 and the half unit side by side.
+  From one end the rows hold segments of groups 5, 4, 5 and 3, then the small groups and 5, 4, 5, so
+  groups 5 and 4 have their centroid in the middle of the array. Odd rows are mirrored. A segment's drain
+  and steering nodes are Metal2 pieces that share one track a channel.
 
 Symmetry measures
 -----------------
@@ -49,9 +49,13 @@ The figures are the extracted coupling capacitance of one net to another, summed
 
 - vip and vin run innermost, with avss outside them, and vbp runs between the avss and avdd trunks.
   vip and vin each see under 1.1 fF of any net that moves in a conversion.
-- The latch core row has an avdd track on either side of its nets. The decide nodes carry 16.8 and
-  17.1 fF and the stack nodes 10.8 and 11.1 fF, and the latch's top node couples 2.3 fF to each stack node.
-- outp and outn carry about 200 fF each of wiring, most of it the trim array's output tracks.
+- The latch core row has an avdd track on either side of its nets. The decide nodes carry 16.3 and
+  16.6 fF and the stack nodes 10.7 and 10.9 fF.
+- outp and outn lie side by side between two avdd tracks in every trim row, and an avss shield track
+  lies beside outn in the preamplifier's NMOS row, where outp's other neighbour is avss. Each output
+  carries 73.6 and 74.1 fF of wiring to other nets and 37.6 fF to the other output
+  (signoff extract, 2026-12-25). An imbalance of 2.3 fF slowed one sign of the decision by 90 ns
+  (doc/design_notes.rst).
 
 Checks
 ------
@@ -74,7 +78,7 @@ Checks
      - every comparator row runs on it
    * - LU.b substrate-tie distance, 20 um
      - python3 -m rotsar.rules lu_b
-     - farthest N+ 11.1 um from a tie
+     - farthest N+ 11.6 um from a tie
    * - wide-line spacing M1.e to M5.f, TM2.bR
      - python3 -m rotsar.rules spacing
      - all met
@@ -83,4 +87,5 @@ The kit's KLayout deck holds neither LU.b nor the wide-line spacing rules, so ro
 them on the GDS, and `make test` runs both. The planted fault tie_row_dropped in signoff/comparator.toml
 leaves a ptap1 row out and must make the LU.b script fail.
 
-The cell measures 48200 um2 (signoff run signoff/comparator.toml, 2026-12-25).
+The cell measures 24189 um2 (signoff run signoff/comparator.toml --only drc,lvs, 2026-12-25). The first drawing,
+with the per-unit trim DAC and the 0.4/4 um tail fingers, measured 48200 um2.

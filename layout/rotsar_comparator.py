@@ -72,6 +72,7 @@ def tap_cell(kind, width, length):
 
 class Device:
     def __init__(self, kind, w, l, stripes, gate, ng=1):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.stripes, self.gate = stripes, gate
         self.cell = pcell(kind, w=w, l=l, ng=ng)
         active = self.cell.bbox_per_layer(ACTIV)
@@ -309,46 +310,44 @@ def flipped(stripes, flip):
     return stripes[::-1] if flip else stripes
 
 
-# TRIM UNITS
-# Eight rows of eight units, placed by bit reversal, which spreads groups 5 and 4 over every row and column
-# but puts group 3 in one column. Column 7 holds groups 2 to 0, so the columns are turned by 4 to bring
-# them to the middle. Each unit is drawn
-# as its source, enable switch and steering pair side by side, joined by short pieces of their own, and odd
-# columns are mirrored so that each row is symmetric.
-TRIM_ROWS, TRIM_COLUMNS = 8, 8
-BIT_OF = {"group5": "trim5", "group4": "trim4", "group3": "trim3", "group2": "trim2", "group1": "trim1",
-          "group0": "trim0", "group_half": "half"}
+# TRIM SEGMENTS
+# Eight rows, as cells/rotsar_trimdac.spice: each a segment of eight unit fingers with its enable switch and
+# steering pair, or the small groups 2, 1 and 0 and the half unit side by side, each with its own switches.
+# The rows of groups 5 and 4 sit symmetrically about the middle of the array, so both groups have their
+# centroid there, and group 3 and the small groups take the two middle rows. Odd rows are mirrored, so the
+# switches sit at alternate ends.
+TRIM_ROWS = 8
+TRIM_ORDER = [[("5a", "trim5", 8)], [("4a", "trim4", 8)], [("5b", "trim5", 8)], [("3", "trim3", 8)],
+              [("2", "trim2", 4), ("1", "trim1", 2), ("0", "trim0", 1), ("_half", "half", 1)],
+              [("5c", "trim5", 8)], [("4b", "trim4", 8)], [("5d", "trim5", 8)]]
+assert len(TRIM_ORDER) == TRIM_ROWS
 
 
-def trim_group(position):
-    reverse = int(f"{position:06b}"[::-1], 2)
-    for limit, group in ((32, "group5"), (48, "group4"), (56, "group3"), (60, "group2"), (62, "group1"),
-                         (63, "group0")):
-        if reverse < limit:
-            return group
-    return "group_half"
-
-
-def unit(position, mirror):
-    bit, source, steer = BIT_OF[trim_group(position)], f"source@{position}", f"steer@{position}"
+def segment(name, bit, count):
+    source, steer = f"source@{name}", f"steer@{name}"
     items = [
-        pmos(flipped(["avdd", source], mirror), "vbp", "0.4u", "4u"),
-        pmos(flipped([source, steer], mirror), "trim_en_b", "0.4u", "0.13u"),
-        pmos(flipped([steer, "outp"], mirror), f"{bit}_b", "0.4u", "0.13u"),
+        pmos(["avdd", source] * (count // 2) + ["avdd"] if count > 1 else ["avdd", source], "vbp",
+             f"{count * 0.4:g}u", "4u", count),
+        pmos([source, steer], "trim_en_b", "0.4u", "0.13u"),
+        pmos([steer, "outp"], f"{bit}_b", "0.4u", "0.13u"),
     ]
-    if bit != "half":
-        items.append(pmos(flipped(["outn", steer], mirror), bit, "0.4u", "0.13u"))
-    return items[::-1] if mirror else items
+    # The half unit's outn switch is held off, for the outputs' balance (cells/rotsar_trimdac.py).
+    items.append(pmos(["outn", steer], bit if bit != "half" else "avdd", "0.4u", "0.13u"))
+    return items
 
 
 def trim_row(row):
-    units = [item for column in range(TRIM_COLUMNS)
-             for item in unit(row * TRIM_COLUMNS + (column + 4) % TRIM_COLUMNS, column % 2 == 1)]
+    items = [item for name, bit, count in TRIM_ORDER[row] for item in segment(name, bit, count)]
+    if row % 2 == 1:
+        items = [pmos(item.stripes[::-1], item.gate, item.w, item.l, item.ng) for item in items[::-1]]
     dummy = pmos(["avdd", "avdd"], "avdd", "0.4u", "4u")
     # vbp's track lies between static bit tracks and avdd. Beside trim_en_b, which moves at every start and
     # stop of the preamplifier, it took 138 fF.
-    bits = unique(item.gate for item in units if item.gate not in ("vbp", "trim_en_b"))
-    return Row([dummy, *units, dummy], well=True, drains=["source@", "outp", "avdd", "outn", "steer@"],
+    # The outputs' tracks lie side by side between two avdd tracks. Beside a segment's drain strip, which
+    # rises to avdd while the preamplifier is off, outp took 16 fF that outn did not.
+    bits = unique(item.gate for item in items if item.gate not in ("vbp", "trim_en_b", "avdd"))
+    return Row([dummy, *items, dummy], well=True,
+               drains=["source@", "avdd", "outp", "outn", "avdd+shield", "steer@"],
                gates=["trim_en_b", *bits, "vbp", "avdd"])
 
 
@@ -448,8 +447,8 @@ PREAMP_N = Row([
     nmos(["outp", "avss"], "outp", "1u", "8u"),
     nmos(["outp", "outn"], "equalise", "0.5u", "0.13u"),
     n_switch("short_b", "cal_short"),
-], drains=["avss", "outp", "outn", "short_b", *(f"{bit}_b" for bit in BITS), "trim_en_b", "pre_en_b", "en_late",
-            "equalise"],
+], drains=["avss", "outp", "outn", "avss+shield", "short_b", *(f"{bit}_b" for bit in BITS), "trim_en_b", "pre_en_b",
+            "en_late", "equalise"],
     gates=["pre_en", "pre_en_b", "en_late", "equalise", *BITS, "outp", "outn", "cal_short"])
 
 PREAMP_LOGIC_P = Row([
@@ -469,7 +468,8 @@ SWITCHES = Row([
     pmos(["tail_drain", "tail", "tail_drain"], "pre_en_b", "4u", "0.13u", 2),
 ], well=True, drains=["tail_drain", "tail", "avdd", "vip", "vin"])
 
-TAIL = pmos(["avdd", "tail_drain"] * 16 + ["avdd", "tail_drain"], "vbp", "13.2u", "4u", 33)
+# Two rows of 27 fingers of 0.4/1 um, as cells/rotsar_preamp.spice.
+TAIL = pmos(["avdd", "tail_drain"] * 14, "vbp", "10.8u", "1u", 27)
 
 # SUBSTRATE AND WELL TIES
 # A tie row spans the rows beside it. The ring alone leaves the middle of the wide rows too far from
@@ -485,7 +485,7 @@ ROWS = [
     PREAMP_LOGIC_P, SWITCHES, "ntap",
     *(trim_row(row) for row in range(TRIM_ROWS // 2)), "ntap",
     *(trim_row(row) for row in range(TRIM_ROWS // 2, TRIM_ROWS)), "ntap",
-    *(Row([TAIL], well=True) for _ in range(5)), "ntap",
+    *(Row([TAIL], well=True) for _ in range(2)), "ntap",
     pair_row("ABBAABBA"), pair_row("BAABBAAB"),
 ]
 for index, row in enumerate(ROWS):
@@ -523,8 +523,8 @@ well_ring(channels, levels, edges, PREAMP_N_ROW + 1, len(ROWS) - 1, "avdd")
 # The output and equaliser capacitors lie over the NMOS rows, the integration capacitors over the latch.
 outputs, integration = row_y[ROWS.index(LATCH_CORE_N)], row_y[1]
 ground_bus(outputs, trunks["avss"])
-capacitor(trunks["outp"][0], 8, outputs, levels["outp"])
-capacitor(trunks["outn"][0], 8, outputs, levels["outn"], left=False)
+capacitor(trunks["outp"][0], 9.5, outputs, levels["outp"])
+capacitor(trunks["outn"][0], 9.5, outputs, levels["outn"], left=False)
 capacitor(trunks["en_late"][0], 7, outputs, levels["en_late"])
 ground_bus(integration, trunks["avss"])
 capacitor(trunks["stack_p"][0], 3.7, integration, levels["stack_p"])

@@ -14,8 +14,8 @@ SEARCH_START = 6.5 * PERIOD  # the short closes at 4.5 periods and the first com
 STOP = 22 * PERIOD
 COMMON_MODES = (0.45, 0.05)
 HELD_INPUT = 0.7
-SEARCH_SPAN = 0.016  # +-16 mV in 9 trials resolves 62.5 uV
-SEARCH_STEPS = 9
+SEARCH_SPAN = 0.004  # +-4 mV in 7 trials resolves 62.5 uV; a residual beyond it is searched over +-64 mV
+SEARCH_STEPS = 7
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SIZE = re.compile(r"^\s*(@n\.\S+\[[wl]\])\s*=\s*(\S+)\s*$", re.M)
 

@@ -67,7 +67,7 @@ SIZES = (
     Size("latch_pair", "pmos", 8, 0.5, 4, "as=1.5p ad=1.5p ps=11u pd=11u"),
     Size("cross_p", "pmos", 2, 0.3, 1, "as=0.6p ad=0.6p ps=4.6u pd=4.6u"),
     Size("cross_n", "nmos", 2, 0.5, 1, "as=0.6p ad=0.6p ps=4.6u pd=4.6u"),
-    Size("tail", "pmos", 66, 4, 165, "as=9.96p ad=9.96p ps=116u pd=116u"),
+    Size("tail", "pmos", 21.6, 1, 54, "as=4.224p ad=4.224p ps=21.92u pd=21.92u"),
     Size("bias_diode", "pmos", 13.2, 4, 33, "as=2.04p ad=2.04p ps=23.8u pd=23.8u"),
 )
 BY_NAME = {size.name: size for size in SIZES}

@@ -6,6 +6,14 @@ from rotsar.threshold import Search
 MIDDLE, TOP, BOTTOM = 32, 63, 0
 STEPS = 10
 END_STEPS = 7  # 1 mV is plenty against a span of 20 mV or more
+# The searches first look where a working comparator's thresholds lie, with the same resolution in fewer
+# trials: the offset within +-8 mV (about five sigma), the top code's threshold between -64 and 0 mV and
+# the bottom code's between 0 and +64 mV. A threshold outside its window, as of a trim that does nothing
+# or moves the wrong way, is searched again over +-64 mV, so the span rows still see it.
+FIRST = [Search(MIDDLE, steps=STEPS - 3, span=0.008),
+         Search(TOP, steps=END_STEPS - 1, span=0.032, centre=-0.032),
+         Search(BOTTOM, steps=END_STEPS - 1, span=0.032, centre=0.032)]
+WIDE = [Search(MIDDLE), Search(TOP, steps=END_STEPS), Search(BOTTOM, steps=END_STEPS)]
 
 
 def spans(middle, top, bottom):
@@ -19,9 +27,11 @@ def spans(middle, top, bottom):
 
 def main():
     try:
-        middle, top, bottom = threshold.thresholds([Search(MIDDLE), Search(TOP, steps=END_STEPS),
-                                                    Search(BOTTOM, steps=END_STEPS)],
-                                                   name="offset", steps=STEPS)
+        try:
+            middle, top, bottom = threshold.thresholds(FIRST, name="offset", steps=STEPS)
+        except threshold.OutsideRange as error:
+            print(f"comparator_offset: {error}; searching +-64 mV", file=sys.stderr)
+            middle, top, bottom = threshold.thresholds(WIDE, name="offset_wide", steps=STEPS)
     except (spice.SimulationError, threshold.MeasurementError) as error:
         print(f"comparator_offset: {error}", file=sys.stderr)
         return 1

@@ -17,12 +17,14 @@ KIT_FILE = "models/sg13g2_moslv_mismatch.lib"
 CROSS_REFERRAL = 0.3
 
 PREAMP, TRIM, LATCH = "xcomparator.xpreamp", "xcomparator.xtrim", "xcomparator.xlatch"
+# The segment of each trim group that the probe reads, and its unit fingers (cells/rotsar_trimdac.py).
+PROBED_SEGMENTS = {5: ("5a", 8), 4: ("4a", 8), 3: ("3", 8), 2: ("2", 4), 1: ("1", 2), 0: ("0", 1)}
 DEVICES = {
     "pair_p": (f"{PREAMP}.xin_p", "pmos"),
     "pair_n": (f"{PREAMP}.xin_n", "pmos"),
     "load_p": (f"{PREAMP}.xload_p", "nmos"),
     "load_n": (f"{PREAMP}.xload_n", "nmos"),
-    **{f"unit{bit}": (f"{TRIM}.xunit{bit}_0", "pmos") for bit in range(5, -1, -1)},
+    **{f"unit{bit}": (f"{TRIM}.xunit{segment}", "pmos") for bit, (segment, _) in PROBED_SEGMENTS.items()},
     "latch_pair": (f"{LATCH}.xin_p", "pmos"),
     "cross_p": (f"{LATCH}.xcross_pp", "pmos"),
     "cross_n": (f"{LATCH}.xcross_np", "nmos"),
@@ -146,10 +148,10 @@ def one(log, name):
 
 
 def unit_group(value, area, bit):
-    # The DAC draws every unit as its own device, so the probe reads one unit and the group holds 2**bit of
-    # them. Pelgrom's law gives the group the same sigma as one device of the whole area.
-    units = 2 ** bit
-    return Group(units * value(f"unit{bit}", "gm"), units * value(f"unit{bit}", "ids"), units * area(f"unit{bit}"))
+    # The probe reads one segment of the group, and the group holds 2**bit units in segments of that size.
+    # Pelgrom's law gives the group the same sigma as one device of the whole area.
+    scale = 2 ** bit / PROBED_SEGMENTS[bit][1]
+    return Group(scale * value(f"unit{bit}", "gm"), scale * value(f"unit{bit}", "ids"), scale * area(f"unit{bit}"))
 
 
 def read_point(log, corner_name):

@@ -28,7 +28,8 @@ class Search:
     half: bool = False
     common_mode: float = 0.45
     steps: int | None = None     # trials, when not the call's
-    span: float | None = None    # searched range +-span in volts, when not the call's
+    span: float | None = None    # searched range +-span in volts about centre, when not the call's
+    centre: float = 0.0          # V
 
 
 @dataclass(frozen=True)
@@ -172,8 +173,8 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
                     for bit in range(6)),
                   "alter vhalf dc = " + ("$level" if search.half else "0"),
                   f"let common_mode = {search.common_mode:g}",
-                  f"set low = {-(search.span or span):g}",
-                  f"set high = {search.span or span:g}",
+                  f"set low = {search.centre - (search.span or span):g}",
+                  f"set high = {search.centre + (search.span or span):g}",
                   "set step = 0",
                   f"while $step lt {search.steps or steps}",
                   "  let mid = ($low + $high) / 2",

@@ -1,5 +1,9 @@
 // Successive-approximation engine of rotsar with its start-up trim search.
-`timescale 1ns / 1ps
+// The engine holds no delays, so its time needs no finer step than 1 ns. In the co-simulation Icarus keeps
+// time in steps of the precision, and the shim reports a time reversal when ngspice backs out a time
+// step by more than one of them. With 1 ps, a step of 83 ps backed out at a clock edge voided the
+// conversion run on the drawn comparator.
+`timescale 1ns / 1ns
 
 module rotsar_sar (
     input  logic       clk,

@@ -94,15 +94,18 @@ def test_read_point():
     assert len(point.groups) == 6
 
 
-def test_groups_scale_one_unit():
+def test_groups_scale_the_probed_segment():
+    # Every probe of the log reads 5e-7 A and 2 um2: groups 5 to 3 probe a segment of eight units, group 2
+    # one of four, group 1 one of two and group 0 its single unit.
     groups = offset_prediction.read_point(log(), "tt").groups
-    assert [group.current for group in groups] == pytest.approx([5e-7 * 2 ** bit for bit in range(5, -1, -1)])
-    assert groups[0].area == pytest.approx(32 * 2.0)
+    assert [group.current for group in groups] == pytest.approx([2e-6, 1e-6, 5e-7, 5e-7, 5e-7, 5e-7])
+    assert groups[0].area == pytest.approx(4 * 2.0)
     assert groups[-1].gm == pytest.approx(1e-5)
 
 
-def test_probes_name_the_first_unit():
-    assert probe_name("unit5", "gm") == "@n.xcomparator.xtrim.xunit5_0.nsg13_lv_pmos[gm]"
+def test_probes_name_a_segment_of_each_group():
+    assert probe_name("unit5", "gm") == "@n.xcomparator.xtrim.xunit5a.nsg13_lv_pmos[gm]"
+    assert probe_name("unit0", "ids") == "@n.xcomparator.xtrim.xunit0.nsg13_lv_pmos[ids]"
 
 
 def test_inverted_gain():

@@ -145,3 +145,39 @@ def test_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(spice.SimulationError):
         threshold.find_threshold(32)
+
+
+def test_search_window_about_its_centre(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    text = threshold.deck([Search(63, steps=6, span=0.032, centre=-0.032), Search(0, span=0.032, centre=0.032)])
+    assert "set low = -0.064\nset high = 0\n" in text
+    assert "set low = 0\nset high = 0.064\n" in text
+
+
+def test_first_windows_keep_the_wide_resolution():
+    from rotsar import offset_bench
+
+    def resolution(search):
+        return 2 * (search.span or threshold.RANGE) / 2 ** (search.steps or offset_bench.STEPS)
+
+    for first, wide in zip(offset_bench.FIRST, offset_bench.WIDE):
+        assert first.code == wide.code
+        assert resolution(first) == pytest.approx(resolution(wide))
+        assert (first.steps or offset_bench.STEPS) < (wide.steps or offset_bench.STEPS)
+
+
+def test_offset_bench_searches_wide_after_a_threshold_outside_its_window(monkeypatch, capsys):
+    from rotsar import offset_bench
+    calls = []
+
+    def fake(searches, name, steps):
+        calls.append(name)
+        if name == "offset":
+            raise threshold.OutsideRange("threshold outside the searched range")
+        return [0.5, 0.4, 0.6]  # a trim that barely moves the threshold
+
+    monkeypatch.setattr(threshold, "thresholds", fake)
+    assert offset_bench.main() == 0
+    assert calls == ["offset", "offset_wide"]
+    out = capsys.readouterr().out
+    assert "trim_span_up_mv = 0.1000" in out and "trim_span_down_mv = 0.1000" in out

@@ -11,15 +11,24 @@ SPEC.loader.exec_module(trimdac)
 
 
 def steering(text):
-    """Units each bit steers: {bit: (into outp when HIGH, into outn when LOW)}; any other polarity raises."""
+    """Units each bit steers: {bit: (into outp when HIGH, into outn when LOW)}; any other polarity raises.
+
+    A switch steers the unit fingers of its segment, whose drain strip feeds its steering node through the
+    enable switch."""
+    fingers = {name: int(count) for name, count in
+               re.findall(r"^Xunit\S+ source(\S+) vbp avdd avdd sg13_lv_pmos .*\bng=(\d+)", text, re.M)}
     found = {}
-    for side, gate in re.findall(r"^X[pn]\S+ (outp|outn) (\w+) steer", text, re.M):
+    for side, gate, name in re.findall(r"^X[pn]\S+ (outp|outn) (\w+) steer(\S+)", text, re.M):
+        if gate == "avdd":
+            continue  # a PMOS with its gate at avdd never conducts
         bit = gate.removesuffix("_b")
         when_high = gate.endswith("_b")  # a PMOS conducts when its gate is LOW
         if (side == "outp") != when_high:
             raise ValueError(f"{side} switch on {gate} conducts in the wrong state of {bit}")
+        if not re.search(rf"^Xen\S+ steer{name} trim_en_b source{name} avdd", text, re.M):
+            raise ValueError(f"segment {name} has no enable switch")
         into_p, into_n = found.get(bit, (0, 0))
-        found[bit] = (into_p + (side == "outp"), into_n + (side == "outn"))
+        found[bit] = (into_p + fingers[name] * (side == "outp"), into_n + fingers[name] * (side == "outn"))
     return found
 
 
@@ -36,24 +45,33 @@ def test_binary_groups_and_a_half_unit_with_no_outn_path():
 
 def test_a_high_bit_steers_into_outp():
     # The outp switch takes the complement, so it conducts when the bit is HIGH.
-    assert re.search(r"^Xp5_0 outp trim5_b steer5_0 avdd sg13_lv_pmos", trimdac.netlist(), re.M)
-    assert re.search(r"^Xn5_0 outn trim5 steer5_0 avdd sg13_lv_pmos", trimdac.netlist(), re.M)
+    assert re.search(r"^Xp5a outp trim5_b steer5a avdd sg13_lv_pmos", trimdac.netlist(), re.M)
+    assert re.search(r"^Xn5a outn trim5 steer5a avdd sg13_lv_pmos", trimdac.netlist(), re.M)
 
 
-def test_every_unit_has_its_own_enable_switch():
-    text = trimdac.netlist()
-    units = re.findall(r"^Xunit(\S+) source(\S+) vbp avdd", text, re.M)
-    assert len(units) == 64 and all(a == b for a, b in units)
-    for tag, _ in units:
-        assert re.search(rf"^Xen{tag} steer{tag} trim_en_b source{tag} avdd", text, re.M)
+def test_every_finger_is_a_unit_of_the_diode():
+    sizes = re.findall(r"^Xunit\S+ \S+ vbp avdd avdd sg13_lv_pmos w=(\S+)u l=(\S+)u ng=(\d+)",
+                       trimdac.netlist(), re.M)
+    assert sum(int(count) for _, _, count in sizes) == 64
+    assert all(float(w) / int(count) == pytest.approx(0.4) and l == "4" for w, l, count in sizes)
 
 
 def test_swapped_steering_is_seen():
-    text = trimdac.netlist().replace("Xp4_3 outp trim4_b", "Xp4_3 outp trim4")
+    text = trimdac.netlist().replace("Xp4b outp trim4_b", "Xp4b outp trim4")
     with pytest.raises(ValueError):
         steering(text)
 
 
-def test_missing_unit_is_seen():
-    text = trimdac.netlist().replace("Xn3_2 outn trim3 steer3_2", "* removed")
-    assert steering(text)["trim3"] == (8, 7)
+def test_missing_steering_switch_is_seen():
+    text = trimdac.netlist().replace("Xn3 outn trim3 steer3", "* removed")
+    assert steering(text)["trim3"] == (8, 0)
+
+
+def test_missing_enable_switch_is_seen():
+    text = trimdac.netlist().replace("Xen2 steer2 trim_en_b", "* removed")
+    with pytest.raises(ValueError, match="enable"):
+        steering(text)
+
+
+def test_half_unit_outn_switch_is_held_off():
+    assert re.search(r"^Xn_half outn avdd steer_half avdd sg13_lv_pmos", trimdac.netlist(), re.M)

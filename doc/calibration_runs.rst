@@ -1,6 +1,14 @@
 Calibration checks outside CI
 =============================
 
+The runs recorded below were made on the first drawing of the comparator (one switch set for every trim
+unit). On the present drawing, built of trim segments of eight fingers, make neighbours ran only for
+samples 1 and 2 at tt (signoff sim signoff/records/neighbours.toml neighbours --samples 2, 2026-12-25):
+sample 1 found code 34 with steps of 1.0 mV either side and a residual of 0.22 mV, and sample 2 found
+code 32 with a residual of 1.34 mV, because its step from code 31 to 32 is 1.875 mV against 0.8 mV
+above it. Code 31 would have left +0.53 mV. The search rounds at half a unit, so a step that mismatch
+widens at the 31/32 carry widens the residual with it.
+
 At start-up the engine closes cal_short once sampling has opened, so the search sees only the comparator's
 offset, whatever input is held on the sampling switches (the bench holds 0.7 V). A binary search then sets
 the six trim bits of the comparator, with one half unit on during the search only, so the search rounds to

@@ -1,6 +1,10 @@
 Crossings
 =========
 
+These runs were made on the first drawing of the comparator (557 transistors, one switch set for every trim
+unit, 165 tail fingers of 0.4/4 um) and have not been repeated on the present drawing (287 transistors,
+doc/design_notes.rst), whose figures at the CI corners are in the README.
+
 CI judges the converter at tt, ss_cold and ff_hot, where the slow and fast corners sit at their own ends
 of the supply and temperature ranges. The crossings are the remaining combinations of those ranges, with
 ss at 70 C, ff at 1.08 V, sf and fs at both temperatures and the passives at the other extreme. We ran

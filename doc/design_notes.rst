@@ -231,14 +231,35 @@ Benches
   threshold outside its window is searched again over +-64 mV, so a trim that does nothing or moves the
   wrong way still reaches the span rows. A comparator_offset sample takes 19 trials in place of 24 and a
   calibration sample 14 in place of 18.
+- In the clean-clone CI run of 2026-12-25 on this drawing, three mismatch samples at ss_cold gave no value
+  (calibration samples 3 and 10, comparator_offset sample 21): one trial of a threshold search ended with
+  no decision. Run again alone, the trial of sample 3 at 0.1875 mV held both decide nodes at 0.413 V for
+  the whole 700 ns after the clock fell, with valid low. Within a few uV of its threshold the latch at
+  ss_cold settles there instead of regenerating, and the engine would read cmp as 0 at the next edge. A
+  trial without a decision now counts only where the comparator cannot decide, at its threshold: once in
+  a search and strictly between the inputs that gave 0 and 1, and the threshold is still taken midway
+  between them. Any other trial without a decision still fails the search. With that, samples 3 and 10
+  give 0.22 and 0.34 mV (signoff sim calibration --corner ss_cold --samples 10).
+- The latch's wiring leaves the drawn comparator a threshold of -0.70 mV at tt, -0.42 mV at ss_cold and
+  -1.14 mV at ff_hot at code 31 with half (nominal models; +0.02 mV with the latch's coupling capacitors
+  taken out). The decide nodes carry 16.8 and 17.1 fF and differ by 0.4 fF to avdd and 0.3 fF to the
+  preamplifier outputs. The start-up search cancels it, but latch_hold drove +-1 mV about zero and lost
+  two decisions at ff_hot, where -1 mV lies above the threshold. The deck now searches the threshold first
+  (8 trials, 62.5 uV) and steps the input 1 mV either side of it.
 
 Budgets not met
 ---------------
 
 These are design targets of the plan, not limits of the specification. Each is listed in signoff/pending.
 
-- Latch power is about 0.145 uW at tt against 0.05 uW. The preamplifier and trim DAC draw 0.78 uW at 56%
-  enable duty against 0.87 uW, and the whole converter stays near 1 uW.
+- Latch power was about 0.145 uW at tt against 0.05 uW on the comparator's schematic, where the
+  preamplifier and trim DAC drew 0.78 uW at 56% enable duty against 0.87 uW and the whole converter
+  stayed near 1 uW.
+  With the drawn comparator the whole converter reads 1.67 uW at tt (clean-clone CI run of 2026-12-25).
+  A scratch run of the conversion deck at tt that saved the avdd current (50 us, the drawing before the
+  outputs were balanced) gave 1.86 uW in each comparing cycle: the preamplifier and trim DAC draw 1.38 uA
+  for the half of the cycle that pre_en is high, and about 1000 fC more arrives at the edges, 424 fC in the
+  12 ns after the latch clock falls and 324 fC in the 20 ns after the preamplifier starts.
 - The input pair's Vsd at 0.05 V common mode clears its saturation voltage by 18 mV at ff, 1.08 V, 70 C and
   by -12 mV at sf, 70 C, against 50 mV. On the extracted comparator the gain falls by 7.8% from 0.45 V to
   0.05 V at sf, 70 C and by 2.4% at ff, 1.08 V, 70 C (doc/crossings.rst). offset_shift, which would see

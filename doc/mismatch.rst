@@ -1,6 +1,10 @@
 Mismatch
 ========
 
+The offset runs below were made on the comparator's schematic and on its first drawing, before the tail was
+redrawn in 0.4/1 um fingers and the trim DAC in segments. The fit's deck now holds the new tail size
+(benches/mismatch_fit.sp), but the fit has not been run again, and the tail does not enter the prediction.
+
 The comparator's offset before trim comes from mismatch in the preamplifier's input pair and diode loads, in
 the trim DAC units and in the StrongARM latch, whose offset is divided by the preamplifier gain. The hand
 prediction in design_notes.rst gives 2.1 mV at tt with the kit's coefficients, and comparator_offset

@@ -60,10 +60,15 @@ def trial_lines(log):
 
 def threshold_from_trials(trials, common_mode=None):
     """Threshold in volts from the trials of one search: midway between the highest input that gave
-    cmp=0 and the lowest that gave cmp=1."""
+    cmp=0 and the lowest that gave cmp=1.
+
+    A trial may end with no decision only where the comparator cannot decide, at its threshold: once in a
+    search, and strictly between the inputs that gave cmp=0 and cmp=1. At ss_cold the latch can hold both
+    decide nodes at about 0.41 V when its input lies within a few uV of the threshold. Any other trial
+    without a decision fails the search."""
     if not trials:
         raise MeasurementError("no trials")
-    below, above = [], []
+    below, above, undecided = [], [], []
     for trial in trials:
         level = trial.supply / 2
         if not trial.supply > 0:
@@ -73,17 +78,22 @@ def threshold_from_trials(trials, common_mode=None):
         if trial.reset_valid > level:
             raise MeasurementError(f"valid still high in reset at {trial.diff} V")
         if trial.valid < level:
-            raise MeasurementError(f"no decision at {trial.diff} V")
+            undecided.append(trial.diff)
+            continue
         if (trial.preset_cmp > level) != (trial.preset > 0):
             raise MeasurementError(f"preset of {trial.preset} V decided the wrong way")
         if common_mode is not None and abs(trial.common - common_mode) > COMMON_TOLERANCE:
             raise MeasurementError(f"plates at {trial.common} V of common mode, not {common_mode} V")
 
         (above if trial.cmp > level else below).append(trial.diff)
+    if len(undecided) > 1 or (undecided and not (below and above)):
+        raise MeasurementError(f"no decision at {undecided[0]} V")
     if not below or not above:
         raise OutsideRange("threshold outside the searched range")
     if max(below) > min(above):
         raise MeasurementError(f"cmp=0 at {max(below)} V above cmp=1 at {min(above)} V")
+    if undecided and not max(below) < undecided[0] < min(above):
+        raise MeasurementError(f"no decision at {undecided[0]} V, away from the threshold")
     return (max(below) + min(above)) / 2
 
 

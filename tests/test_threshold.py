@@ -181,3 +181,29 @@ def test_offset_bench_searches_wide_after_a_threshold_outside_its_window(monkeyp
     assert calls == ["offset", "offset_wide"]
     out = capsys.readouterr().out
     assert "trim_span_up_mv = 0.1000" in out and "trim_span_down_mv = 0.1000" in out
+
+
+def test_no_decision_at_the_threshold_is_the_threshold():
+    # The last trial of a search lands within the comparator's undecided zone: the bracket of the
+    # decided trials still gives the threshold.
+    trials = search(1.03e-3)
+    last = trials[-1]
+    trials[-1] = trial(last.diff, False, valid=0.0)
+    decided_below = max(item.diff for item in trials[:-1] if item.cmp == 0.0)
+    decided_above = min(item.diff for item in trials[:-1] if item.cmp > 0)
+    assert decided_below < last.diff < decided_above
+    assert threshold.threshold_from_trials(trials) == pytest.approx((decided_below + decided_above) / 2)
+
+
+def test_two_trials_without_decision_fail():
+    trials = search(1.03e-3)
+    trials[-1] = trial(trials[-1].diff, False, valid=0.0)
+    trials[-2] = trial(trials[-2].diff, False, valid=0.0)
+    with pytest.raises(MeasurementError, match="no decision"):
+        threshold.threshold_from_trials(trials)
+
+
+def test_a_comparator_that_never_decides_fails():
+    trials = [trial(item.diff, False, valid=0.0) for item in search(1.03e-3)]
+    with pytest.raises(MeasurementError, match="no decision"):
+        threshold.threshold_from_trials(trials)

@@ -148,7 +148,10 @@ foreach sign 1 -1
     print settled_mv preamp_ns latch_ns
     print decision_ns
   else
+    * A decision that is wrong or stale, or a preamplifier that settles the wrong way, ends the run with an
+    * error, so the row fails instead of counting one value fewer.
     echo "decision at $sign mV beyond the threshold: wrong or stale, or the preamplifier settled the wrong way"
+    quit 1
   end
   destroy all
 

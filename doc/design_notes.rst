@@ -234,18 +234,26 @@ Benches
 - In the clean-clone CI run of 2026-12-25 on this drawing, three mismatch samples at ss_cold gave no value
   (calibration samples 3 and 10, comparator_offset sample 21): one trial of a threshold search ended with
   no decision. Run again alone, the trial of sample 3 at 0.1875 mV held both decide nodes at 0.413 V for
-  the whole 700 ns after the clock fell, with valid low. Within a few uV of its threshold the latch at
-  ss_cold settles there instead of regenerating, and the engine would read cmp as 0 at the next edge. A
-  trial without a decision now counts only where the comparator cannot decide, at its threshold: once in
-  a search and strictly between the inputs that gave 0 and 1, and the threshold is still taken midway
-  between them. Any other trial without a decision still fails the search. With that, samples 3 and 10
-  give 0.22 and 0.34 mV (signoff sim calibration --corner ss_cold --samples 10).
+  the whole 700 ns after the clock fell, with valid low, while 0.125 and 0.25 mV were decided. So close to
+  its threshold the latch at ss_cold settles there instead of regenerating (how close was not measured,
+  only that it is less than 62.5 uV), and cmp keeps the previous decision, which the engine reads at the
+  next edge. A trial without a decision now counts only where the comparator cannot decide, at its
+  threshold: once in a search and strictly between the inputs that gave 0 and 1, and the threshold is
+  still taken midway between them. Any other trial without a decision still fails the search. With that,
+  samples 3 and 10 give 0.22 and 0.34 mV (signoff sim calibration --corner ss_cold --samples 10) and
+  sample 21 an offset of -1.06 mV (signoff sim comparator_offset --corner ss_cold --samples 21). The latch
+  itself is not changed: a latch that always regenerates is left for the next change of the comparator.
 - The latch's wiring leaves the drawn comparator a threshold of -0.70 mV at tt, -0.42 mV at ss_cold and
   -1.14 mV at ff_hot at code 31 with half (nominal models; +0.02 mV with the latch's coupling capacitors
   taken out). The decide nodes carry 16.8 and 17.1 fF and differ by 0.4 fF to avdd and 0.3 fF to the
   preamplifier outputs. The start-up search cancels it, but latch_hold drove +-1 mV about zero and lost
   two decisions at ff_hot, where -1 mV lies above the threshold. The deck now searches the threshold first
   (8 trials, 62.5 uV) and steps the input 1 mV either side of it.
+- The decision deck only printed a message when the decision 1 mV beyond the threshold was wrong or stale,
+  or when the preamplifier settled the wrong way, so the row counted one value fewer and still passed. At
+  the crossing ff_hot_wcs (make crossings, 2026-12-25) the +1 mV case settled at -0.054 mV: the latch's
+  own offset puts the preamplifier's output at the threshold at -1.5 mV there. The deck now ends with an
+  error in that case, so the row fails.
 
 Budgets not met
 ---------------
@@ -274,19 +282,17 @@ These are design targets of the plan, not limits of the specification. Each is l
 Run times
 ---------
 
-With the drawn comparator every comparator bench simulates Magic's extracted netlist, which holds 557
-transistors against the 348 instances of the comparator's schematic. Magic gives every finger its own device
-(the tail alone is 165), and the trim DAC holds 256 unit and switch transistors. On 2026-12-25, with other
-runs sharing the machine (load average 10 to 15 on 8 cores), one comparator_offset sample took about 6.3
-minutes and the conversion bench at tt 58 minutes, against 30 to 36 s and 6.5 minutes for the first cut. A
-clean-clone `.ci/run` started that day had finished only the conversion at tt and had started 53 of the 90
-comparator_offset samples after 62 minutes, and it was stopped there, so no whole CI run exists on the drawn
-comparator. One decision transient of 2.4 us took about 60 s on the comparator's schematic and 108 s on its
-extracted netlist on the same loaded machine. In that conversion run the co-simulation logged a time reversal
-in the Icarus shim at 14.17 us, where ngspice rejected a time step that the engine had already passed. The run
-went on to its end, but signoff counts such a run as not measured. A second run (signoff sim conversion
---corner tt) logged the same reversal at the same time, so the conversion rows give no value on the drawn
-comparator.
+Every comparator bench simulates Magic's extracted netlist. The first drawing held 557 transistors, because
+Magic gives every finger its own device (165 in the tail, 256 in the per-unit trim DAC): one comparator_offset
+sample took about 6.3 minutes and the conversion at tt 58 minutes on a shared machine, and a clean-clone
+`.ci/run` had not finished after 62 minutes when it was stopped. The present drawing holds 287 transistors
+(The drawn comparator, above), and the searches take fewer trials (Benches, above).
+
+The first clean-clone CI run on the present drawing (2026-12-25, 8 cores, empty HOME) took 3457 s wall.
+Taken from the run folders' file times, a comparator_offset sample took 73 s (median of 90), a calibration
+sample 125 s and a conversion run 13 minutes (773 s median of 6). signoff started the three conversion
+corners first and the three conversion_mismatch samples last, about 45 minutes in, so they set the end of
+the run.
 
 The first cut's CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores, comparator from
 its schematic) took 1336 s wall and 173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90

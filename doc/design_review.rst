@@ -19,7 +19,8 @@ written, and the plan or the design now carries its fix. No limit was eased.
        every reset phase and the engine's capture races the reset.
      - breaks decision time and the conversion
      - NOR SR latch, which holds at (0,0)
-     - latch_hold bench (four clocks of alternating 1 mV, cmp held through each reset), row latch_hold
+     - latch_hold bench (four clocks of inputs 1 mV either side of the threshold, cmp held through each reset),
+       row latch_hold
    * - R2
      - The trim current flows through the diode loads, so the preamplifier gain is 1.5 and its noise at ff_hot
        with 50 fF per output is 400 to 445 uV.

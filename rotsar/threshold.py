@@ -64,8 +64,8 @@ def threshold_from_trials(trials, common_mode=None):
 
     A trial may end with no decision only where the comparator cannot decide, at its threshold: once in a
     search, and strictly between the inputs that gave cmp=0 and cmp=1. At ss_cold the latch can hold both
-    decide nodes at about 0.41 V when its input lies within a few uV of the threshold. Any other trial
-    without a decision fails the search."""
+    decide nodes at about 0.41 V when its input lies that close to the threshold. Any other trial without a
+    decision fails the search."""
     if not trials:
         raise MeasurementError("no trials")
     below, above, undecided = [], [], []

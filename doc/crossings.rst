@@ -1,14 +1,14 @@
 Crossings
 =========
 
-These runs were made on the first drawing of the comparator (557 transistors, one switch set for every trim
-unit, 165 tail fingers of 0.4/4 um) and have not been repeated on the present drawing (287 transistors,
-doc/design_notes.rst), whose figures at the CI corners are in the README.
+These runs were made on the present drawing of the comparator (287 transistors) on 2026-12-25. The same
+runs on the first drawing (557 transistors) had met every row at every crossing; they are in this file's
+history.
 
 CI judges the converter at tt, ss_cold and ff_hot, where the slow and fast corners sit at their own ends
 of the supply and temperature ranges. The crossings are the remaining combinations of those ranges, with
-ss at 70 C, ff at 1.08 V, sf and fs at both temperatures and the passives at the other extreme. We ran
-the shortest bench of each block at every crossing on 2026-12-25, outside CI:
+ss at 70 C, ff at 1.08 V, sf and fs at both temperatures and the passives at the other extreme. The
+shortest bench of each block ran at every crossing on 2026-12-25, outside CI:
 
 .. code-block:: text
 
@@ -23,7 +23,8 @@ schematics, which is why signoff marks each row as met on the schematic. A signo
 sign-off. No mismatch samples were drawn. The reference is 0.8 V and the input common mode 0.45 V at
 every corner.
 
-Every figure meets its limit at every crossing, and every run finished and printed all of its figures.
+Every printed figure meets its limit at every crossing, and every run finished. At ff_hot_wcs the decision
+deck printed only the decision 1 mV below the threshold (see Decision time); the deck now fails in that case.
 The summary is in build/crossings.log and each run's own log in
 build/crossings/spec/<bench>/<corner>/run.log.
 
@@ -86,9 +87,8 @@ Decision time
 The decision is timed at 1 mV above and 1 mV below the comparator's threshold, each after a full-scale
 decision of the other sign. The decision_time row (400 ns) is set at ss_cold in CI, and here every
 crossing is held to the same limit. The latch column gives its time to valid for the two signs, and the
-shortest delay is the
-shortest clock fall after the start that still gives the right decision. Neither the threshold nor the
-shortest delay has a limit.
+shortest delay is the shortest clock fall after the start that still gives the right decision. Neither the
+threshold nor the shortest delay has a limit.
 
 .. list-table::
    :header-rows: 1
@@ -103,75 +103,76 @@ shortest delay has a limit.
      - Latch (ns)
      - Shortest delay (ns)
    * - ss_hot
-     - -0.844
-     - 1.01
-     - -1.91
-     - 127.9
-     - 86.7
-     - 9.1, 9.3
-     - 53.00
-   * - ff_low_hot
-     - -1.156
-     - 0.64
-     - -2.24
-     - 274.4
-     - 63.3
-     - 5.8, 5.9
-     - 43.25
-   * - sf_cold
-     - -0.844
-     - 0.86
-     - -2.02
-     - 100.1
-     - 58.7
-     - 6.5, 6.7
-     - 36.75
-   * - sf_hot
      - -1.031
-     - 0.78
+     - 0.69
+     - -2.25
+     - 104.1
+     - 90.9
+     - 9.2, 9.0
+     - 56.25
+   * - ff_low_hot
+     - -1.344
+     - 0.22
+     - -2.67
+     - 62.6
+     - 74.3
+     - 5.8, 5.8
+     - 53.00
+   * - sf_cold
+     - -0.969
+     - 0.67
      - -2.15
-     - 300.5
-     - 70.5
-     - 6.8, 7.0
-     - 43.25
+     - 67.9
+     - 74.3
+     - 6.6, 6.4
+     - 49.75
+   * - sf_hot
+     - -1.156
+     - 0.51
+     - -2.44
+     - 77.0
+     - 80.6
+     - 6.9, 6.8
+     - 53.00
    * - fs_cold
+     - -0.969
+     - 0.65
+     - -2.12
+     - 68.0
+     - 76.5
+     - 6.9, 6.7
+     - 49.75
+   * - fs_hot
+     - -1.156
+     - 0.50
+     - -2.39
+     - 81.3
+     - 81.5
+     - 7.3, 7.2
+     - 56.25
+   * - ss_cold_bcs
      - -0.844
      - 0.84
      - -1.99
-     - 90.1
-     - 61.3
-     - 6.9, 7.0
-     - 36.75
-   * - fs_hot
-     - -0.969
-     - 0.82
-     - -2.05
-     - 113.1
-     - 73.5
-     - 7.3, 7.4
-     - 46.50
-   * - ss_cold_bcs
-     - -0.781
-     - 0.95
-     - -1.93
-     - 97.9
-     - 67.2
-     - 8.7, 9.0
-     - 40.00
+     - 78.1
+     - 79.6
+     - 8.8, 8.7
+     - 49.75
    * - ff_hot_wcs
-     - -1.344
-     - 0.38
-     - -2.51
-     - 245.2
-     - 63.7
-     - 4.7, 4.7
-     - 40.00
+     - -1.531
+     - -0.05 (wrong sign)
+     - -2.97
+     - none
+     - 64.7
+     - 4.6
+     - 49.75
 
-The slowest decision is 300.5 ns at sf_hot, 99.5 ns inside the limit. At sf_hot, ff_low_hot and
-ff_hot_wcs the decision above the threshold takes 245 to 300 ns, against 90 to 128 ns at the other
-crossings, and almost all of it is preamplifier settling (240 to 294 ns). These three corners have the
-most negative thresholds (-1.03 to -1.34 mV) and the smallest settled output above the threshold (0.38 to
-0.78 mV, against 0.82 to 1.01 mV elsewhere).
+The slowest decision is 104.1 ns at ss_hot, 296 ns inside the limit. At ff_hot_wcs the preamplifier settled
+at -0.054 mV 1 mV above the threshold, the wrong sign, so the deck gave no decision time for that sign
+(make crossings printed 15 values and marked the row as met). The latch's wiring puts the comparator's
+nominal threshold at -1.53 mV there, so at the threshold the preamplifier's output sits at about -1.5 mV and
+1 mV above it is still below zero (doc/design_notes.rst). The deck now ends with an error in this case, and
+this crossing is listed as not met in signoff/pending (latch_offset).
 
 Comparator noise
 ----------------
@@ -194,71 +195,71 @@ referred to the comparator input. The integration window was the same at both co
      - Total 0.45 V (uV)
      - Total 0.05 V (uV)
    * - ss_hot
-     - 3.20
-     - 192.7
-     - 194.8
-     - 181.7
-     - 184.6
-     - 264.9
-     - 268.4
+     - 3.23
+     - 200.8
+     - 202.7
+     - 178.3
+     - 180.9
+     - 268.5
+     - 271.7
    * - ff_low_hot
      - 1.73
-     - 195.3
-     - 199.0
-     - 212.4
-     - 217.6
-     - 288.5
-     - 294.9
+     - 208.9
+     - 212.7
+     - 208.9
+     - 214.1
+     - 295.4
+     - 301.8
    * - sf_cold
      - 2.21
-     - 173.5
-     - 177.8
-     - 167.0
-     - 172.3
-     - 240.8
-     - 247.6
+     - 188.3
+     - 192.2
+     - 169.7
+     - 174.3
+     - 253.5
+     - 259.4
    * - sf_hot
-     - 2.15
-     - 190.5
-     - 202.5
-     - 198.2
-     - 215.0
-     - 274.9
-     - 295.3
+     - 2.17
+     - 203.2
+     - 216.3
+     - 194.8
+     - 212.4
+     - 281.5
+     - 303.1
    * - fs_cold
      - 2.53
-     - 176.7
-     - 178.0
-     - 164.9
-     - 166.5
-     - 241.6
-     - 243.7
+     - 189.8
+     - 190.5
+     - 166.9
+     - 167.8
+     - 252.7
+     - 253.9
    * - fs_hot
-     - 2.48
-     - 196.6
-     - 197.3
-     - 195.8
-     - 197.0
-     - 277.4
-     - 278.9
+     - 2.50
+     - 206.0
+     - 206.5
+     - 192.3
+     - 193.2
+     - 281.9
+     - 282.8
    * - ss_cold_bcs
      - 3.12
-     - 177.5
-     - 179.2
-     - 157.1
-     - 159.1
-     - 237.0
-     - 239.6
+     - 191.7
+     - 192.8
+     - 158.6
+     - 159.8
+     - 248.8
+     - 250.5
    * - ff_hot_wcs
      - 1.24
-     - 191.1
-     - 193.5
-     - 215.6
-     - 219.0
-     - 288.1
-     - 292.2
+     - 200.1
+     - 202.5
+     - 211.9
+     - 215.1
+     - 291.5
+     - 295.5
 
-The highest estimate is 295.3 uV at sf_hot and 0.05 V, 14.7 uV inside the stretch row and 154.7 uV inside
+The highest estimate is 303.1 uV at sf_hot and 0.05 V, 6.9 uV inside the stretch row and 146.9 uV inside
 the main row.
 
 Gain against common mode
@@ -278,79 +279,79 @@ not part of the crossings.
      - Gain at 0.05 V
      - Drop (%)
    * - ss_hot
-     - 1.4457
-     - 1.4229
-     - 1.58
+     - 1.471
+     - 1.449
+     - 1.49
    * - ff_low_hot
-     - 1.4221
-     - 1.3875
-     - 2.44
+     - 1.444
+     - 1.409
+     - 2.43
    * - sf_cold
-     - 1.4276
-     - 1.3830
-     - 3.13
+     - 1.404
+     - 1.367
+     - 2.64
    * - sf_hot
-     - 1.4481
-     - 1.3346
-     - 7.84
+     - 1.471
+     - 1.349
+     - 8.27
    * - fs_cold
-     - 1.4018
-     - 1.3880
-     - 0.98
+     - 1.383
+     - 1.376
+     - 0.56
    * - fs_hot
-     - 1.4207
-     - 1.4116
-     - 0.64
+     - 1.444
+     - 1.437
+     - 0.47
    * - ss_cold_bcs
-     - 1.4286
-     - 1.4104
-     - 1.28
+     - 1.413
+     - 1.401
+     - 0.83
    * - ff_hot_wcs
-     - 1.4305
-     - 1.4082
-     - 1.56
+     - 1.454
+     - 1.432
+     - 1.52
 
-The pair loses most gain at sf_hot (7.84%) and sf_cold (3.13%). signoff/pending gives a gain move of
-1.3% at sf, 70 C and at ff, 1.08 V, 70 C, while the extracted comparator drops 7.84% and 2.44% at those
-two corners.
+The pair loses most gain at sf_hot (8.27%) and sf_cold (2.64%); signoff/pending lists the headroom
+(pair_headroom).
 
 Latch hold
 ----------
 
-The latch_hold row allows no decision lost or flipped during the latch reset over four clocks of
-alternating 1 mV inputs. It is set at tt, ss_cold and ff_hot in CI.
+The latch_hold row allows no decision lost or flipped during the latch reset over four clocks of inputs
+1 mV either side of the threshold, which the deck searches first. It is set at tt, ss_cold and ff_hot in
+CI. Each corner gave 4 decisions and no error.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Corner
+     - Threshold (mV)
      - Errors
-     - Decisions
    * - ss_hot
+     - -0.469
      - 0
-     - 4
    * - ff_low_hot
+     - -0.781
      - 0
-     - 4
    * - sf_cold
+     - -0.594
      - 0
-     - 4
    * - sf_hot
+     - -0.656
      - 0
-     - 4
    * - fs_cold
+     - -0.594
      - 0
-     - 4
    * - fs_hot
+     - -0.656
      - 0
-     - 4
    * - ss_cold_bcs
+     - -0.531
      - 0
-     - 4
    * - ff_hot_wcs
+     - -1.031
      - 0
-     - 4
 
 Sample and hold
 ---------------
@@ -367,45 +368,44 @@ for at least 0.9. Both are set at tt, ss_cold and ff_hot in CI.
      - Array gain
      - Track error (uV)
    * - ss_hot
-     - 0.036
-     - 0.935
-     - 0.21
-   * - ff_low_hot
-     - 0.022
-     - 0.927
-     - 0.07
-   * - sf_cold
-     - 0.011
-     - 0.932
-     - 0.35
-   * - sf_hot
-     - 0.034
-     - 0.932
-     - 0.36
-   * - fs_cold
-     - 0.024
-     - 0.932
-     - 0.10
-   * - fs_hot
-     - 0.006
-     - 0.932
-     - 0.25
-   * - ss_cold_bcs
-     - 0.043
-     - 0.927
-     - 0.58
-   * - ff_hot_wcs
-     - 0.038
-     - 0.936
+     - 0.035
+     - 0.942
      - 0.19
+   * - ff_low_hot
+     - 0.007
+     - 0.934
+     - 0.08
+   * - sf_cold
+     - 0.015
+     - 0.938
+     - 0.34
+   * - sf_hot
+     - 0.027
+     - 0.938
+     - 0.43
+   * - fs_cold
+     - 0.027
+     - 0.939
+     - 0.08
+   * - fs_hot
+     - 0.003
+     - 0.938
+     - 0.24
+   * - ss_cold_bcs
+     - 0.044
+     - 0.935
+     - 0.50
+   * - ff_hot_wcs
+     - 0.023
+     - 0.942
+     - 0.20
 
 Review case R5 asks for the hold droop at ff, 1.08 V, 70 C with bcs capacitors (ff_low_hot). It reads
-0.022 mV there, against 0.4 mV. The largest droop is 0.043 mV at ss_cold_bcs and the smallest array gain
-0.927 at ff_low_hot.
+0.007 mV there, against 0.4 mV. The largest droop is 0.044 mV at ss_cold_bcs and the smallest array gain
+0.934 at ff_low_hot.
 
 Run time
 --------
 
-The run took 61.5 minutes of wall time with three parallel jobs on eight cores, which other jobs were
-using at the same time. A decision run took 14 to 21 minutes, and every other run 1 to 4 minutes. The
-32 runs add up to about 183 minutes.
+The run took 37.9 minutes of wall time with three parallel jobs on eight cores, which a CI run was using
+at the same time. A decision run took 9.5 to 10.9 minutes, and every other run 1 to 2 minutes.

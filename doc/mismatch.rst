@@ -8,8 +8,9 @@ redrawn in 0.4/1 um fingers and the trim DAC in segments. The fit's deck now hol
 The comparator's offset before trim comes from mismatch in the preamplifier's input pair and diode loads, in
 the trim DAC units and in the StrongARM latch, whose offset is divided by the preamplifier gain. The hand
 prediction in design_notes.rst gives 2.1 mV at tt with the kit's coefficients, and comparator_offset
-measured 1.40 mV in the CI run of 2026-12-25. We fitted the coefficients from our own device sizes, redid
-the prediction with them and split the simulated offset between the latch and the rest of the comparator.
+measured 1.40 mV in the first cut's CI run of 2026-12-25. The coefficients below are fitted from the
+comparator's own device sizes, the prediction is redone with them, and the simulated offset is split between
+the latch and the rest of the comparator.
 
 Runs
 ----

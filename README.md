@@ -18,64 +18,68 @@ cancelled before the first sample.
 
 ## Results
 
-The comparator (preamplifier, trim DAC and latch) is drawn, and every comparator row runs on the netlist
-that Magic extracts from it (doc/layout.rst). The rest of the converter is schematic, transistor level
-with junction areas and estimated wire loads. The model is not built. No whole CI run exists on the drawn
-comparator yet, because its extracted netlist makes the 30-sample benches about ten times slower than
-before (signoff/pending, ci_time). The figures below come from `signoff sim` runs of single benches on
-2026-12-25, each named in the last column. signoff marks them as met on the schematic because the bias
-mirror, the sampling switches and the arrays are not drawn.
+The comparator (preamplifier, trim DAC and latch) is drawn, 287 transistors in 24189 um2, and every bench
+that holds it simulates the netlist that Magic extracts from the drawing (doc/layout.rst). The rest of the
+converter (sampling switches, arrays, bias mirror) is schematic, transistor level with junction areas and
+estimated wire loads, which is why signoff marks each row as met on the schematic. The model is not built.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| decision time at 1 mV overdrive | 400 ns at ss_cold | 91.6 ns | 99.0 ns | | signoff sim decision |
-| preamplifier noise, estimate from .noise | 400 uV | 183 | | | signoff sim preamp_noise |
-| comparator noise, preamplifier and latch, estimate | 450 uV (stretch 310) | 264 | | 301 | signoff sim comparator_noise |
-| decisions lost in latch reset, four clocks | 0 | 0 | 0 | | signoff sim latch_hold |
-| differential hold droop over 16 us | 0.4 mV | 0.015 | | | signoff sim sample_hold |
-| top-plate step of bits p8 and n3, smaller | 0.9 | 0.932 | | | signoff sim sample_hold |
-| trim span up and down, smaller of 2 mismatch samples | 20 mV | 30.8 and 30.9 | 27.9 and 28.6 | 33.4 and 34.6 | signoff sim comparator_offset --samples 2 |
-| residual offset after calibration, largest of the mismatch samples | 1.5 mV | 0.53 (19 samples) | 0.47 (2) | 0.47 (2) | signoff sim calibration --samples 19 at tt, 2 at the corners |
-| offset shift from 0.45 V to 0.05 V, largest of the mismatch samples | 0.6 mV | 0.06 (19) | 0.06 (2) | 0 (2) | signoff sim calibration --samples 19 at tt, 2 at the corners |
-| drawn cell alone, wrong decisions at +-2 mV | 0 | 0 | | | signoff run signoff/comparator.toml |
-| idle power, clock stopped and reset held | 0.3 uW | 0.24 | | | signoff sim idle_power |
-
-The decision time is counted from the start of the comparison, after a full-scale decision of the other
-sign, until the preamplifier's output has reached 90% of its settled value, plus the latch's own time to
-valid. It is the slower of 1 mV above and 1 mV below the threshold. The residual offset is the larger of
-the thresholds at 0.45 V and 0.05 V input common mode after the start-up search. The threshold search
-resolves 0.0625 mV, so an offset shift of 0 means less than one step. Every crossing of the supply,
-temperature and process ranges that CI does not run met the decision, noise, latch and hold rows
-(doc/crossings.rst, make crossings).
-
-The hand prediction of the offset sigma before trim, with mismatch coefficients fitted from our own runs,
-is 2.15 mV at tt and ss_cold and 2.14 mV at ff_hot (input pair 0.56 mV, loads 0.97 mV, trim DAC 0.17 mV
-and the latch 1.83 mV referred through a gain of 1.42). The 30-sample split at tt on the schematic gives
-1.54 mV with mismatch in every device and 1.46 mV with mismatch in the latch alone. The latch's share is
-smaller than the hand sum assumes, because its cross-coupled pairs move the threshold less (doc/mismatch.rst,
-make mismatch-fit and python3 -m rotsar.offset_split).
-
-The conversion bench does not run on the drawn comparator yet: its co-simulation logs a time reversal in
-the Icarus shim at 14.17 us, and signoff counts the run as not measured (signoff/pending, conversion_cosim).
-
-The first cut, with the comparator from its schematic, gave these figures in its CI run of 2026-12-25
-(`.ci/run` on a clean clone, verdict SIGNOFF OPEN with only the unbuilt rows open). They are kept until
-the drawn comparator has a whole CI run.
+The figures below come from the clean-clone CI run of 2026-12-25 started at 21:10 UTC (`HOME=$(mktemp -d)
+bash .ci/run`, 8 cores, 4572 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml SIGNOFF OPEN
+with only the rows that are not built yet open). Sample counts are in brackets.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion code error after endpoint fit | 2 LSB | 0.08 | 0.52 | 0.52 |
-| analog power at 50 kS/s | 3 uW (stretch 2) | 0.99 | 0.88 | 1.20 |
-| comparator offset before trim, sigma of 30 | 5 mV | 1.40 | 1.13 | 2.06 |
-| trim span up, smallest of 30 | 20 mV | 29.1 | 26.9 | 32.5 |
-| trim span down, smallest of 30 | 20 mV | 30.1 | 28.0 | 33.6 |
-| residual offset after calibration, largest of 30 | 1.5 mV | 0.97 | 0.41 | 0.97 |
-| preamplifier noise, estimate from .noise | 400 uV | 251 | 232 | 276 |
-| idle power, clock stopped and reset held | 0.3 uW | 0.24 | | |
-| model SNDR | 57 dB (stretch 59) | not built | | |
+| code error after the endpoint gain fit, nominal | 2 LSB | 0.78 | 0.30 | 0.18 |
+| code error, 3 mismatch samples, largest | 2 LSB | 0.78 (3) |  |  |
+| analog power at 50 kS/s | 3 uW at tt (stretch 2) | 1.67 | 1.40 | 2.12 |
+| full scale fitted by the conversion bench | +-0.8 V | 0.750 | 0.753 | 0.747 |
+| offset before trim, sigma | 5 mV | 1.55 (30) | 1.48 (30) | 1.64 (30) |
+| trim span up, smallest | 20 mV | 28.4 (30) | 27.7 (30) | 30.9 (30) |
+| trim span down, smallest | 20 mV | 29.4 (30) | 27.6 (30) | 31.8 (30) |
+| residual offset after calibration, largest | 1.5 mV | 1.34 (30) | 0.78 (30) | 0.59 (30) |
+| offset shift 0.45 V to 0.05 V, largest | 0.6 mV | 0.062 (30) | 0.125 (30) | 0.062 (30) |
+| decision time at 1 mV overdrive, slower sign | 400 ns at ss_cold (target 100) |  | 85.7 |  |
+| preamplifier noise, estimate | 400 uV | 194 | 184 | 208 |
+| comparator noise, preamplifier and latch, estimate | 450 uV (stretch 310) | 272 | 241 | 307 |
+| decisions lost in latch reset, 1 mV either side of the threshold, four clocks | 0 | 0 | 0 | 0 |
+| differential hold droop over 16 us | 0.4 mV | 0.009 | 0.042 | 0.024 |
+| array gain C/(C+Cp), smaller of bits p8 and n3 | 0.9 | 0.939 | 0.942 | 0.935 |
+| idle power, clock stopped and reset held | 0.3 uW at tt | 0.24 |  |  |
 
-The noise figures are estimates from .noise, because ngspice has no periodic noise analysis. Every figure
-not met and every part not built yet is in signoff/pending.
+- Whole-converter rows run the extracted comparator with the schematic switches, arrays and bias; every
+  other row runs the extracted comparator alone, with a plain capacitor for each array.
+- The code error is taken against the line through code centres, 511.5 + g v, with the 511/512 transition
+  at zero and only the gain g fitted from the two end levels, so offset counts.
+- The full scale is 0.8 V x C/(C+Cp), where Cp is the top-plate parasitic with the comparator's input.
+  sample_hold measures C/(C+Cp) as the array gain, 0.939 at tt, which bounds the full scale at +-0.751 V;
+  the conversion bench fits +-0.750 V. The specification's +-0.8 V is not reached (signoff/pending,
+  full_scale).
+- The decision time is counted from the start of the comparison, after a full-scale decision of the other
+  sign, until the preamplifier's output has reached 90% of its settled value, plus the latch's own time to
+  valid, the slower of 1 mV above and below the threshold. The design target is 100 ns at ss_cold.
+- The residual offset is the larger of the thresholds at 0.45 V and 0.05 V input common mode after the
+  start-up search, found to 62.5 uV. An offset shift of 0 means less than one search step. The largest,
+  1.34 mV at tt sample 2, comes from a trim step of 1.9 mV from code 31 to 32 in that sample
+  (doc/calibration_runs.rst).
+- The noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+- The hand prediction of the offset sigma before trim, with mismatch coefficients fitted from the project's own runs,
+  is 2.15 mV at tt and ss_cold and 2.14 mV at ff_hot (input pair 0.56 mV, loads 0.97 mV, trim DAC 0.17 mV
+  and the latch 1.83 mV referred through a gain of 1.42), against the measured 1.55, 1.48 and 1.64 mV. A 30-sample
+  split at tt on the comparator's schematic gave 1.54 mV with mismatch in every device and 1.46 mV with
+  mismatch in the latch alone: the latch's cross-coupled pairs move the threshold less than the hand sum
+  assumes (doc/mismatch.rst).
+- latch_hold steps the input 1 mV either side of the threshold that its deck searches first: the layout
+  leaves the nominal comparator a threshold of -0.72, -0.47 and -1.09 mV at code 31 with half (tt, ss_cold,
+  ff_hot), which the start-up search cancels.
+- Outside CI, make crossings ran on this drawing (doc/crossings.rst): every printed figure met its row at
+  all eight crossings, the slowest decision 104.1 ns at ss_hot and the highest noise estimate 303.1 uV at
+  sf_hot, but at ff_hot_wcs the decision 1 mV above the threshold found the preamplifier settled the wrong
+  way, because the latch's wiring puts the nominal threshold at -1.53 mV there (signoff/pending,
+  latch_offset). The mismatch fit and split, the neighbour thresholds (but for samples 1 and 2 at tt) and
+  the short-fault run were made on the first drawing of the comparator and have not been repeated on this
+  one.
+
+Every figure not met and every part not built yet is in signoff/pending.
 
 ## Using it
 

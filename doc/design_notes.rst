@@ -293,7 +293,8 @@ Taken from the run folders' file times, a comparator_offset sample took 73 s (me
 sample 125 s and a conversion run 13 minutes (773 s median of 6). signoff started the three conversion
 corners first and the three conversion_mismatch samples last, about 45 minutes in, so they set the end of
 the run. A second clean-clone run, after the changes to the threshold searches and latch_hold, took 4572 s
-while make crossings ran on three of the same eight cores.
+while make crossings ran on three of the same eight cores, and a third, after the decision deck's change,
+3823 s, with the second's last runs beside it for its first 27 minutes.
 
 The first cut's CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores, comparator from
 its schematic) took 1336 s wall and 173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90

@@ -23,9 +23,10 @@ that holds it simulates the netlist that Magic extracts from the drawing (doc/la
 converter (sampling switches, arrays, bias mirror) is schematic, transistor level with junction areas and
 estimated wire loads, which is why signoff marks each row as met on the schematic. The model is not built.
 
-The figures below come from the clean-clone CI run of 2026-12-25 started at 21:10 UTC (`HOME=$(mktemp -d)
-bash .ci/run`, 8 cores, 4572 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml SIGNOFF OPEN
-with only the rows that are not built yet open). Sample counts are in brackets.
+The figures below come from the clean-clone CI run of 2026-12-25 started at 22:05 UTC (`HOME=$(mktemp -d)
+bash .ci/run`, 8 cores, 3823 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml SIGNOFF OPEN
+with only the rows that are not built yet open). The run before it, from 21:10 UTC, gave the same figures in
+4572 s. Sample counts are in brackets.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -72,7 +72,6 @@ def tap_cell(kind, width, length):
 
 class Device:
     def __init__(self, kind, w, l, stripes, gate, ng=1):
-        self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.stripes, self.gate = stripes, gate
         self.cell = pcell(kind, w=w, l=l, ng=ng)
         active = self.cell.bbox_per_layer(ACTIV)
@@ -323,23 +322,23 @@ TRIM_ORDER = [[("5a", "trim5", 8)], [("4a", "trim4", 8)], [("5b", "trim5", 8)], 
 assert len(TRIM_ORDER) == TRIM_ROWS
 
 
-def segment(name, bit, count):
+def segment(name, bit, count, mirror):
     source, steer = f"source@{name}", f"steer@{name}"
     items = [
-        pmos(["avdd", source] * (count // 2) + ["avdd"] if count > 1 else ["avdd", source], "vbp",
-             f"{count * 0.4:g}u", "4u", count),
-        pmos([source, steer], "trim_en_b", "0.4u", "0.13u"),
-        pmos([steer, "outp"], f"{bit}_b", "0.4u", "0.13u"),
+        pmos(flipped(["avdd", source] * (count // 2) + ["avdd"] if count > 1 else ["avdd", source], mirror),
+             "vbp", f"{count * 0.4:g}u", "4u", count),
+        pmos(flipped([source, steer], mirror), "trim_en_b", "0.4u", "0.13u"),
+        pmos(flipped([steer, "outp"], mirror), f"{bit}_b", "0.4u", "0.13u"),
     ]
     # The half unit's outn switch is held off, for the outputs' balance (cells/rotsar_trimdac.py).
-    items.append(pmos(["outn", steer], bit if bit != "half" else "avdd", "0.4u", "0.13u"))
+    items.append(pmos(flipped(["outn", steer], mirror), bit if bit != "half" else "avdd", "0.4u", "0.13u"))
     return items
 
 
 def trim_row(row):
-    items = [item for name, bit, count in TRIM_ORDER[row] for item in segment(name, bit, count)]
-    if row % 2 == 1:
-        items = [pmos(item.stripes[::-1], item.gate, item.w, item.l, item.ng) for item in items[::-1]]
+    mirror = row % 2 == 1
+    items = flipped([item for name, bit, count in TRIM_ORDER[row] for item in segment(name, bit, count, mirror)],
+                    mirror)
     dummy = pmos(["avdd", "avdd"], "avdd", "0.4u", "4u")
     # vbp's track lies between static bit tracks and avdd. Beside trim_en_b, which moves at every start and
     # stop of the preamplifier, it took 138 fF.

@@ -77,13 +77,13 @@ def threshold_from_trials(trials, common_mode=None):
         # Each trial must end in a fresh decision, after a preset of known sign.
         if trial.reset_valid > level:
             raise MeasurementError(f"valid still high in reset at {trial.diff} V")
-        if trial.valid < level:
-            undecided.append(trial.diff)
-            continue
         if (trial.preset_cmp > level) != (trial.preset > 0):
             raise MeasurementError(f"preset of {trial.preset} V decided the wrong way")
         if common_mode is not None and abs(trial.common - common_mode) > COMMON_TOLERANCE:
             raise MeasurementError(f"plates at {trial.common} V of common mode, not {common_mode} V")
+        if trial.valid < level:
+            undecided.append(trial.diff)
+            continue
 
         (above if trial.cmp > level else below).append(trial.diff)
     if len(undecided) > 1 or (undecided and not (below and above)):

@@ -207,3 +207,11 @@ def test_a_comparator_that_never_decides_fails():
     trials = [trial(item.diff, False, valid=0.0) for item in search(1.03e-3)]
     with pytest.raises(MeasurementError, match="no decision"):
         threshold.threshold_from_trials(trials)
+
+
+def test_undecided_trial_still_needs_a_preset_of_the_right_sign():
+    trials = search(1.03e-3)
+    last = trials[-1]
+    trials[-1] = Trial(0, last.diff, last.preset, SUPPLY if last.preset < 0 else 0.0, 0.0, 0.0, 0.0, SUPPLY, 0.45)
+    with pytest.raises(MeasurementError, match="preset"):
+        threshold.threshold_from_trials(trials)

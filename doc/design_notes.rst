@@ -254,6 +254,15 @@ Benches
   the crossing ff_hot_wcs (make crossings, 2026-12-25) the +1 mV case settled at -0.054 mV: the latch's
   own offset puts the preamplifier's output at the threshold at -1.5 mV there. The deck now ends with an
   error in that case, so the row fails.
+- Each changed bench was shown once to miss on a broken circuit (2026-12-25). latch_hold, with the
+  equaliser driven on the wrong phase (the patch of the comparator fault equaliser_wrong_phase, applied to
+  a copy), searched a threshold of -7.97 mV, held cmp high throughout and missed with 2 errors at tt. The
+  decision deck at the crossing ff_hot_wcs, where the latch's offset makes the preamplifier settle the
+  wrong way 1 mV above the threshold, now ends with exit code 1, and signoff counts decision_time as not
+  measured there. The first windows of the threshold searches and the rule for an undecided trial are
+  checked in tests/test_threshold.py: a trim that barely moves the threshold still reaches the span rows
+  through the wide search, and two undecided trials, one away from the threshold, one with a preset of
+  the wrong sign or a comparator that never decides all fail.
 
 Budgets not met
 ---------------

@@ -1,0 +1,369 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from rotsar import sndr, spice, threshold
+from rotsar.threshold import Search
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 1 / 600e3
+BITS = range(8, -1, -1)
+UNITS = {bit: 2 ** bit for bit in range(9)}
+WEIGHT_TOLERANCE = 0.1      # a group's weight per unit against the MSB's
+SINE_POINTS = 4096
+SINE_CYCLES = 1021
+SINE_BACKOFF_DB = 1.0
+SINE_SEED = 1
+SEARCHES = 30000
+OFFSET_SIGMA = 5e-3         # V, the specification's limit on the offset before trim
+RESIDUAL_LIMIT_MV = 1.5
+SHARE_LIMIT = 1 / 3000
+MODEL_SOURCES = ["rtl/rotsar_sar.sv", "rtl/rotsar_model.sv", "benches/rotsar_model_tb.sv"]
+
+# Offset thresholds at the mid code within +-8 mV and the end codes' within their windows, as in
+# offset_bench, with the end codes resolved to 0.25 mV, so the step per code is good to 0.01 mV.
+OFFSET_SEARCHES = [Search(32, common_mode=0.45, steps=7, span=0.008),
+                   Search(32, common_mode=0.05, steps=7, span=0.008),
+                   Search(63, steps=8, span=0.032, centre=-0.032),
+                   Search(0, steps=8, span=0.032, centre=0.032)]
+WIDE_SEARCHES = [Search(32, common_mode=0.45), Search(32, common_mode=0.05), Search(63), Search(0)]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def corner_value(name):
+    try:
+        return float(spice.environment(f"SIGNOFF_{name.upper()}"))
+    except ValueError as error:
+        raise ModelError(f"SIGNOFF_{name.upper()} is not a number") from error
+
+
+def joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+# ARRAY UNITS IN THE NETLIST
+def array_units(text):
+    """Unit capacitors of each group of rotsar_cdac, and their width and length in um."""
+    inside, counts, sizes = False, {}, set()
+    unit = re.compile(r"^x\S*\s+top\s+(plate(\d)|avss)\s+cap_cmim\s+w=(\S+?)u?\s+l=(\S+?)u?\s*$", re.I)
+    for line in joined_lines(text):
+        words = line.split()
+        if words[:2] == [".subckt", "rotsar_cdac"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and (found := unit.match(line.strip())):
+            group = int(found.group(2)) if found.group(2) is not None else "dummy"
+            counts[group] = counts.get(group, 0) + 1
+            sizes.add((float(found.group(3)), float(found.group(4))))
+    if not counts:
+        raise ModelError("the netlist holds no rotsar_cdac units")
+    if len(sizes) != 1:
+        raise ModelError(f"rotsar_cdac units of {len(sizes)} sizes")
+    for bit, units in UNITS.items():
+        if counts.get(bit) != units:
+            raise ModelError(f"group {bit} of rotsar_cdac has {counts.get(bit, 0)} units, not {units}")
+    return counts, sizes.pop()
+
+
+def unit_capacitance(width, length):
+    log = spice.run("\n".join([
+        f"xunit plate 0 cap_cmim w={width:g}u l={length:g}u",
+        "vplate plate 0 dc 0 ac 1",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let unit_farad = abs(i(vplate)) / (2 * pi * 1e6)",
+        "print unit_farad",
+        "quit",
+        ".endc"]), "unit")
+    found = spice.values(log, "unit_farad")
+    if len(found) != 1 or not 1e-15 < found[0] < 1e-13:
+        raise ModelError(f"unit capacitance {found} is not a few fF")
+    return found[0]
+
+
+# ARRAY WEIGHTS
+def weight_deck(vref):
+    """Both arrays behind their switches and the comparator, driven as in a conversion: a +0.72 V hold
+    in which the p groups switch down one by one from the MSB, then a -0.72 V hold for the n groups."""
+    open_p = 3.8333e-6
+    spacing = 0.4e-6
+    back_p = open_p + 10 * spacing
+    open_n = back_p + 2.2 * PERIOD
+    stop = open_n + 10 * spacing
+    switch_times = {side: {bit: start + (9 - bit) * spacing for bit in BITS}
+                    for side, start in (("p", open_p), ("n", open_n))}
+    lines = [f".include {threshold.stdcells()}",
+             f".include {ROOT}/cells/rotsar_analog.spice",
+             "",
+             "* SUPPLIES",
+             "vavdd avdd 0 pwl(0 0 100n {vdd})",
+             "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
+             "vvref vref 0 pwl(0 0 100n {vref})",
+             "iref ibias 0 pwl(0 0 100n 200n)",
+             "",
+             "* INPUT",
+             f"vlevel level 0 pwl(0 0.72 {back_p + 0.1e-6:.6e} 0.72 {back_p + 0.11e-6:.6e} -0.72)",
+             "bsource_p source_p 0 v={vcm}+v(level)/2",
+             "bsource_n source_n 0 v={vcm}-v(level)/2",
+             "rsource_p source_p vip 1k",
+             "rsource_n source_n vin 1k",
+             "",
+             "* CONTROLS",
+             "* Every line through an sg13g2_buf_1 on dvdd. The comparator idles with its latch in reset.",
+             f"vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {{vdd}} {open_p:.6e} {{vdd}} {open_p + 2e-9:.6e} 0 "
+             f"{back_p + 0.05e-6:.6e} 0 {back_p + 0.052e-6:.6e} {{vdd}} {open_n:.6e} {{vdd}} "
+             f"{open_n + 2e-9:.6e} 0)",
+             "xbuffer_sample sample sample_in dvdd 0 sg13g2_buf_1",
+             "xbuffer_short cal_short 0 dvdd 0 sg13g2_buf_1",
+             "xbuffer_enable pre_en 0 dvdd 0 sg13g2_buf_1",
+             "xbuffer_clock latch_clk dvdd dvdd 0 sg13g2_buf_1",
+             "xbuffer_trim5 trim5 dvdd dvdd 0 sg13g2_buf_1",
+             *(f"xbuffer_trim{bit} trim{bit} 0 dvdd 0 sg13g2_buf_1" for bit in range(4, -1, -1)),
+             "xbuffer_half half 0 dvdd 0 sg13g2_buf_1"]
+    for side, back in (("p", back_p), ("n", stop)):
+        for bit in BITS:
+            start = switch_times[side][bit]
+            lines += [f"vdac_{side}{bit} dac_{side}{bit}_in 0 pwl(0 0 {start:.6e} 0 {start + 1e-9:.6e} {{vdd}} "
+                      f"{back:.6e} {{vdd}} {back + 1e-9:.6e} 0)",
+                      f"xbuffer_dac_{side}{bit} dac_{side}{bit} dac_{side}{bit}_in dvdd 0 sg13g2_buf_1"]
+    dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in BITS)
+    lines += ["",
+              f"Xanalog vip vin ibias sample cal_short {dacs}",
+              "+ trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en cmp valid vref avdd 0 rotsar_analog",
+              "",
+              ".control",
+              "set num_threads=1",
+              "save xanalog.top_p xanalog.top_n vref",
+              f"tran 10n {stop:.6e} uic",
+              f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
+    for side in "pn":
+        times = [switch_times[side][bit] for bit in BITS] + [switch_times[side][0] + spacing]
+        for index, bit in enumerate(BITS):
+            before, after = times[index] - 10e-9, times[index + 1] - 10e-9
+            lines += [f"meas tran before_{side}{bit} find v(xanalog.top_{side}) at={before:.6e}",
+                      f"meas tran after_{side}{bit} find v(xanalog.top_{side}) at={after:.6e}",
+                      f"let step_{side}{bit} = (before_{side}{bit} - after_{side}{bit}) / reference",
+                      f"print step_{side}{bit}"]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def weights(vref):
+    log = spice.run(weight_deck(vref), "weights")
+    found = {}
+    for side in "pn":
+        for bit in BITS:
+            value = spice.values(log, f"step_{side}{bit}")
+            if len(value) != 1:
+                raise ModelError(f"no step for group {side}{bit}")
+            found[side, bit] = value[0]
+    for side in "pn":
+        per_unit = found[side, 8] / UNITS[8]
+        if not 0.8 / 512 < per_unit < 1.0 / 512:
+            raise ModelError(f"group {side}8 steps the plate by {found[side, 8]:.4f} of vref")
+        for bit in BITS:
+            ratio = found[side, bit] / UNITS[bit] / per_unit
+            if abs(ratio - 1) > WEIGHT_TOLERANCE:
+                raise ModelError(f"group {side}{bit} weighs {ratio:.3f} units of group {side}8 a unit")
+    return found
+
+
+# BLOCK RUNS
+def deck_body(name):
+    """A plain bench deck without its title line and .end, with the standard cells that signoff
+    adds to a deck and the inner probes that it renames."""
+    lines = (ROOT / "benches" / name).read_text().splitlines()
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    body = "\n".join([f".include {threshold.stdcells()}", *lines[1:]])
+
+    # Magic flattens the drawn comparator, so the latch's nets lie one level up as xlatch_NAME.
+    if drawn_comparator(Path(spice.environment("SIGNOFF_NETLIST")).read_text()):
+        body = body.replace("xcomparator.xlatch.", "xcomparator.xlatch_")
+    return body
+
+
+def drawn_comparator(text):
+    """True where the netlist's comparator is the extracted drawing, not its three blocks."""
+    inside, blocks = False, False
+    for line in joined_lines(text):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "rotsar_comparator"]:
+            inside = True
+        elif words[:1] == [".ends"] and inside:
+            break
+        elif inside and words and words[0] == "xlatch":
+            blocks = True
+    if not inside:
+        raise ModelError("the netlist holds no rotsar_comparator")
+    return not blocks
+
+
+def offsets():
+    try:
+        found = threshold.thresholds(OFFSET_SEARCHES, name="offsets", steps=10)
+    except threshold.OutsideRange as error:
+        print(f"model: {error}; searching +-64 mV", file=sys.stderr)
+        found = threshold.thresholds(WIDE_SEARCHES, name="offsets_wide", steps=10)
+    high, low, top, bottom = (value * 1e-3 for value in found)
+    step = (bottom - top) / 63
+    if not step > 0:
+        raise ModelError(f"trim step of {step * 1e3:.3f} mV per code is not positive")
+    return high, low, step
+
+
+def noise():
+    log = spice.run(deck_body("comparator_noise.sp"), "noise")
+    found = spice.values(log, "comparator_noise_uv")
+    if len(found) != 2:
+        raise ModelError(f"{len(found)} comparator noise figures, not 2")
+    return found[0] * 1e-6, found[1] * 1e-6
+
+
+def decision_body():
+    """The decision deck without its search for the shortest latch delay, which the model does not
+    use and which takes two thirds of the deck's time."""
+    lines = deck_body("decision.sp").splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip() == "* SHORTEST LATCH DELAY"]
+    restore = [index for index, line in enumerate(lines)
+               if line.strip().startswith("alter vclock pwl") and "$last_fall" in line]
+    printed = [index for index, line in enumerate(lines) if "shortest_delay_ns" in line]
+    if len(marks) != 1 or len(restore) != 1 or restore[0] < marks[0] or len(printed) != 2:
+        raise ModelError("benches/decision.sp no longer has the shortest-delay search where it was")
+    keep = [line for index, line in enumerate(lines)
+            if not marks[0] <= index <= restore[0] and index not in printed]
+    return "\n".join(keep)
+
+
+def decision():
+    log = spice.run(decision_body(), "decision")
+    decisions, latches = spice.values(log, "decision_ns"), spice.values(log, "latch_ns")
+    if len(decisions) != 2 or len(latches) != 2:
+        raise ModelError("the decision deck printed no decision for one sign")
+    return max(decisions), max(latches)
+
+
+def parameters():
+    vref = corner_value("vref")
+    counts, (width, length) = array_units(Path(spice.environment("SIGNOFF_NETLIST")).read_text())
+    unit = unit_capacitance(width, length)
+    steps = weights(vref)
+    high, low, trim_step = offsets()
+    noise_high, noise_low = noise()
+    decision_time, latch_time = decision()
+
+    # The top plate holds 256 units over the MSB's share of its whole capacitance.
+    plate = sum(UNITS[8] * unit / steps[side, 8] for side in "pn") / 2
+    values = {"vref": vref, "plate_capacitance": plate, "temperature": corner_value("temp"),
+              "offset_high": high, "offset_low": low, "trim_step": trim_step,
+              "noise_high": noise_high, "noise_low": noise_low,
+              "decision_time": decision_time, "latch_time": latch_time}
+    for side in "pn":
+        for bit in BITS:
+            values[f"weight_{side}{bit}"] = steps[side, bit]
+    return values
+
+
+def full_scale(values):
+    """Differential input in volts that spans the 1024 codes: 512 LSB of the average array."""
+    switched = sum(values[f"weight_{side}{bit}"] for side in "pn" for bit in BITS) / 2
+    return values["vref"] * switched * 512 / 511
+
+
+def write_parameters(values, folder):
+    path = Path(folder) / "model_parameters.txt"
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+    return path
+
+
+# MODEL RUNS
+def compile_model(folder):
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp",
+                           *(str(ROOT / source) for source in MODEL_SOURCES)],
+                          cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip():
+        raise ModelError(f"iverilog: {done.stderr.strip() or done.returncode}")
+
+
+def run_model(folder, *arguments):
+    done = subprocess.run(["vvp", "-n", "model.vvp", *arguments], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or "model run complete" not in log or re.search(r"FATAL|ERROR", log):
+        raise ModelError(f"model run {' '.join(arguments)} failed: {log.strip()[-400:]}")
+    return log
+
+
+def model_value(log, name):
+    found = spice.values(log, name)
+    if len(found) != 1:
+        raise ModelError(f"model printed {name} {len(found)} times")
+    return found[0]
+
+
+def sine_sndr(folder, values):
+    amplitude = full_scale(values) * 10 ** (-SINE_BACKOFF_DB / 20)
+    log = run_model(folder, "+mode=sine", "+out=sine_codes.txt", f"+amplitude={amplitude:.9g}",
+                    f"+cycles={SINE_CYCLES}", f"+points={SINE_POINTS}")
+    codes = sndr.read_codes(Path(folder) / "sine_codes.txt")
+    return sndr.sndr_db(codes, SINE_CYCLES), amplitude, model_value(log, "early_decisions")
+
+
+def search_statistics(folder):
+    log = run_model(folder, "+mode=searches", "+out=searches.txt", f"+count={SEARCHES}",
+                    f"+sigma={OFFSET_SIGMA:g}")
+    count = model_value(log, "searches")
+    if count != SEARCHES:
+        raise ModelError(f"{count:g} searches ran, not {SEARCHES}")
+    return model_value(log, "worst_residual_mv"), model_value(log, "searches_above_limit")
+
+
+def main():
+    try:
+        folder = Path(spice.environment("SIGNOFF_DIR"))
+        values = parameters()
+        write_parameters(values, folder)
+        compile_model(folder)
+        sndr_value, amplitude, early = sine_sndr(folder, values)
+        worst, above = search_statistics(folder)
+    except (spice.SimulationError, threshold.MeasurementError, ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"full_scale_v = {full_scale(values):.4f}")
+    print(f"plate_capacitance_pf = {values['plate_capacitance'] * 1e12:.4f}")
+    print(f"offset_high_mv = {values['offset_high'] * 1e3:.4f}")
+    print(f"offset_low_mv = {values['offset_low'] * 1e3:.4f}")
+    print(f"trim_step_mv = {values['trim_step'] * 1e3:.4f}")
+    print(f"noise_high_uv = {values['noise_high'] * 1e6:.1f}")
+    print(f"noise_low_uv = {values['noise_low'] * 1e6:.1f}")
+    print(f"decision_time_ns = {values['decision_time']:.2f}")
+    print(f"sine_amplitude_v = {amplitude:.4f}")
+    print(f"early_decisions = {early:g}")
+    # The comparator's noise in the model is the estimate from .noise; ngspice has no periodic noise
+    # analysis.
+    print(f"sndr_db = {sndr_value:.3f}")
+    print(f"searches = {SEARCHES}")
+    print(f"searches_above_1p5_mv = {above:g}")
+    print(f"search_share_above_1p5_mv = {above / SEARCHES:.6f}")
+    print(f"worst_search_residual_mv = {worst:.4f}")
+    if above / SEARCHES > SHARE_LIMIT:
+        print(f"model: {above:g} of {SEARCHES} searches leave more than {RESIDUAL_LIMIT_MV} mV, "
+              f"above 1 in {1 / SHARE_LIMIT:.0f}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,8 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings snapshot
+.PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings snapshot logic-flow \
+	model-records
 
 all: build/rotsar_sar.vvp build/gds/rotsar_comparator.gds build/schematic/rotsar_comparator.spice
 
@@ -81,6 +82,24 @@ CROSSINGS := ss_hot,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_
 crossings: all
 	signoff sim signoff/records/crossings.toml sample_hold latch_hold comparator_noise decision \
 		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log
+
+# ENGINE THROUGH THE STOCK FLOW
+# Outside test, where signoff runs it as the bench logic_flow.
+logic-flow:
+	flow/run.sh build/logic_flow
+
+# MODEL RECORDS
+# Outside test: the model's long spectrum and code-density linearity at each corner, with the parameters
+# that the model bench takes from the block runs of that corner. Results go to doc/model_records.rst.
+MODEL_CORNERS := tt ss_cold ff_hot
+model-records: all
+	rm -rf build/model
+	signoff sim signoff/rotsar.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model | tee build/model.log
+	for corner in $(MODEL_CORNERS); do \
+		$(PYTHON) -m rotsar.model_records build/model/spec/model/$$corner --plot build/model/$$corner \
+			--title "model, $$corner" > build/model/$$corner.records || exit 1; \
+		cat build/model/$$corner.records; \
+	done
 
 clean:
 	rm -rf build

@@ -79,33 +79,6 @@ def dnl_inl(codes, bits=BITS, input="sine", min_hits=MIN_HITS):
                      inl_min=float(inl.min()), dnl_worst=worst(dnl), inl_worst=worst(inl))
 
 
-# PLOT
-
-def plotter():
-    """pyplot, when matplotlib is installed. It is not in the requirements."""
-    try:
-        import matplotlib
-    except ImportError:
-        raise ValueError("--plot needs matplotlib, which is not installed") from None
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-    return pyplot
-
-
-def plot(result, path, pyplot):
-    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 6))
-    upper.plot(result.codes, result.dnl, linewidth=0.6)
-    upper.set_ylabel("DNL (LSB)")
-    lower.plot(result.codes, result.inl, linewidth=0.6)
-    lower.set_ylabel("INL (LSB)")
-    lower.set_xlabel("code")
-    for axes in (upper, lower):
-        axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=150)
-    pyplot.close(figure)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rotsar.linearity")
     parser.add_argument("file", help="one code a line")
@@ -115,11 +88,11 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG of DNL and INL against code")
     arguments = parser.parse_args(argv)
     try:
-        pyplot = plotter() if arguments.plot else None
         result = dnl_inl(read_codes(arguments.file, arguments.bits), arguments.bits, arguments.input,
                          arguments.min_hits)
-        if pyplot:
-            plot(result, arguments.plot, pyplot)
+        if arguments.plot:
+            from rotsar import plots
+            plots.linearity(result, arguments.plot, f"code density of {len(read_codes(arguments.file))} codes")
     except (ValueError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

@@ -170,14 +170,8 @@ def test_command_line_too_short(tmp_path, capsys):
     assert "hits per code" in capsys.readouterr().err
 
 
-def test_plot(tmp_path, capsys):
+def test_plot(tmp_path):
     record = write(tmp_path / "codes.txt", converter(sine()))
     picture = tmp_path / "linearity.png"
-    status = linearity.main([record, "--input", "sine", "--plot", str(picture)])
-    if importlib.util.find_spec("matplotlib") is None:
-        assert status == 1
-        assert "matplotlib" in capsys.readouterr().err
-        assert not picture.exists()
-    else:
-        assert status == 0
-        assert picture.stat().st_size > 0
+    assert linearity.main([record, "--input", "sine", "--plot", str(picture)]) == 0
+    assert picture.read_bytes().startswith(b"\x89PNG")

@@ -264,6 +264,54 @@ Benches
   through the wide search, and two undecided trials, one away from the threshold, one with a preset of
   the wrong sign or a comparator that never decides all fail.
 
+Model and logic
+~~~~~~~~~~~~~~~
+
+The model (rtl/rotsar_model.sv) is the analog part in real numbers around the same engine that the
+transistor benches run. Its bench (rotsar/model_bench.py) takes every parameter from block runs of the
+corner: the arrays' top-plate steps from a transient of both arrays behind their switches and the idle
+comparator, the unit capacitance from an .ac run, the thresholds at trim codes 32, 0 and 63 and at 0.45 and
+0.05 V common mode from the threshold searches of comparator_offset, the noise from the comparator_noise
+deck and the decision time from the decision deck.
+
+- The arrays' steps were first taken with the comparator idle, 400 ns after each group switched. The
+  model's codes then differed from the transistors' by up to 2 LSB at tt (signoff sim agreement,
+  2026-12-26): the idle comparator's input capacitance is not the one that a decision sees, and the model's
+  full scale came out 0.28% wider. The steps are now read just before each decision of two conversions
+  (+0.72 V with the p groups switching one a cycle, then -0.72 V for the n groups), with the latch clock,
+  pre_en and the array lines driven as the engine drives them, and the model's codes at the eight levels
+  of the conversion bench differ by at most 1 LSB at tt (scratch run on the same netlist).
+- The same runs show two effects that the model leaves out. The plate at the high input is held about
+  2 mV low, the other within 0.1 mV, because the preamplifier turns on with the sampling edge. The plate
+  that loses a decision then falls by 0.4 to 1.8 mV in the next cycle while the other plate switches,
+  which carries the codes outward again. The first alone, added to the model, made the difference 2 LSB,
+  and a kick taken from a held conversion at -0.1 V read zero, because the fall needs the other plate to
+  switch. Both are left out, and the held plates are taken as the inputs.
+- Icarus 13 takes no string as a case expression, no unpacked array as a task or function port and no
+  associative array, so the model reads its parameter file through an if chain and marks each name in a
+  bit vector.
+- The comparator_noise deck probes the latch's nets as xcomparator.xlatch.NAME. Magic flattens the drawn
+  comparator, so in a command bench, where signoff does not rename probes, those nets are
+  xcomparator.xlatch_NAME. The model bench renames them when the netlist's comparator holds no xlatch.
+- The model bench first ran the whole decision deck, 10 min 51 s at tt (signoff sim model, 2026-12-26),
+  two thirds of it in the search for the shortest latch delay, which the model does not use. It now runs
+  the deck without that search.
+- At ff_hot the decision deck stops: 1 mV above the threshold of -1.66 mV the preamplifier settles on the
+  wrong side of zero, because the latch's offset referred to the input is larger than 1 mV there
+  (latch_offset in signoff/pending). The latch still decides right. The model takes the preamplifier's
+  settling time from the same deck without its demand on the settled sign, and a wrong or stale decision
+  still ends the run.
+- The first circuit fault for the model left the preamplifier's output capacitors out. The comparator's
+  noise estimate rose only from 269 to 312 uV, because the outputs' own wiring still limits the bandwidth
+  and the latch's share stays, and the model's SNDR read 58.67 dB, inside its row. The planted fault is now
+  the diode loads left at the minimum length of 0.13 um: the gain falls from 1.42 to 0.70, the noise rises
+  to 519 uV and the SNDR to 56.85 dB at tt (signoff sim model on a patched copy, 2026-12-26).
+- The model ran the start-up search 30,000 times at each corner over offsets drawn with a sigma of 5 mV.
+  None left more than 1.5 mV, and the worst residual was 1.22 mV at tt, 1.23 mV at ss_cold and 1.42 mV at
+  ff_hot (signoff sim model, 2026-12-26). That is below one in 3,000, so bits 5 to 2 keep one comparison
+  each and the sequence stays at 18 cycles. The copy with the short loads left 109 of 30,000 searches above
+  1.5 mV, so a comparator with twice the noise would need votes on those bits.
+
 Budgets not met
 ---------------
 

@@ -90,16 +90,33 @@ def unit_capacitance(width, length):
 
 
 # ARRAY WEIGHTS
-def weight_deck(vref):
-    """Both arrays behind their switches and the comparator, driven as in a conversion: a +0.72 V hold
-    in which the p groups switch down one by one from the MSB, then a -0.72 V hold for the n groups."""
-    open_p = 3.8333e-6
-    spacing = 0.4e-6
-    back_p = open_p + 10 * spacing
-    open_n = back_p + 2.2 * PERIOD
-    stop = open_n + 10 * spacing
-    switch_times = {side: {bit: start + (9 - bit) * spacing for bit in BITS}
-                    for side, start in (("p", open_p), ("n", open_n))}
+def pwl(points, level="0"):
+    """A PWL source from its level at time 0 and its changes, each a 1 ns edge."""
+    values = [f"0 {level}"]
+    for time, new in points:
+        values += [f"{time:.6e} {level}", f"{time + 1e-9:.6e} {new}"]
+        level = new
+    return "pwl(" + " ".join(values) + ")"
+
+
+def weight_deck():
+    """Both arrays behind their switches and the comparator, driven as in two conversions: +0.72 V, in
+    which the p groups switch down one a cycle from the MSB, then -0.72 V for the n groups. The plates
+    are read just before each clock fall, where a decision is taken."""
+    first = 3.5 * PERIOD                      # rising edge where sample falls, cycle 1 of a conversion
+    second = first + 12 * PERIOD
+    stop = second + 10 * PERIOD
+    high = "{vdd}"
+    holds = {"p": first, "n": second}
+
+    # Cycles 1 to 10 compare; the engine gates latch_clk high and holds pre_en low outside them.
+    clock, comparing, sample = [], [], [(0.5e-6, high)]
+    for start in holds.values():
+        sample += [(start, "0"), (start + 10 * PERIOD, high)]
+        comparing += [(start, high), (start + 10 * PERIOD, "0")]
+        for cycle in range(10):
+            clock += [(start + (cycle + 0.5) * PERIOD, "0"), (start + (cycle + 1) * PERIOD, high)]
+
     lines = [f".include {threshold.stdcells()}",
              f".include {ROOT}/cells/rotsar_analog.spice",
              "",
@@ -110,29 +127,31 @@ def weight_deck(vref):
              "iref ibias 0 pwl(0 0 100n 200n)",
              "",
              "* INPUT",
-             f"vlevel level 0 pwl(0 0.72 {back_p + 0.1e-6:.6e} 0.72 {back_p + 0.11e-6:.6e} -0.72)",
+             f"vlevel level 0 {pwl([(first + 10.5 * PERIOD, '-0.72')], '0.72')}",
              "bsource_p source_p 0 v={vcm}+v(level)/2",
              "bsource_n source_n 0 v={vcm}-v(level)/2",
              "rsource_p source_p vip 1k",
              "rsource_n source_n vin 1k",
              "",
              "* CONTROLS",
-             "* Every line through an sg13g2_buf_1 on dvdd. The comparator idles with its latch in reset.",
-             f"vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {{vdd}} {open_p:.6e} {{vdd}} {open_p + 2e-9:.6e} 0 "
-             f"{back_p + 0.05e-6:.6e} 0 {back_p + 0.052e-6:.6e} {{vdd}} {open_n:.6e} {{vdd}} "
-             f"{open_n + 2e-9:.6e} 0)",
+             "* Every line through an sg13g2_buf_1 on dvdd, and pre_en = comparing and not valid through a NOR,",
+             "* as the engine drives them.",
+             f"vsample sample_in 0 {pwl(sample)}",
              "xbuffer_sample sample sample_in dvdd 0 sg13g2_buf_1",
+             f"vclock clock_in 0 {pwl(clock, high)}",
+             "xbuffer_clock latch_clk clock_in dvdd 0 sg13g2_buf_1",
+             f"vcomparing comparing_in 0 {pwl(comparing)}",
+             "xnot_comparing comparing_b comparing_in dvdd 0 sg13g2_inv_1",
+             "xenable enable valid comparing_b dvdd 0 sg13g2_nor2_1",
+             "xbuffer_enable pre_en enable dvdd 0 sg13g2_buf_1",
              "xbuffer_short cal_short 0 dvdd 0 sg13g2_buf_1",
-             "xbuffer_enable pre_en 0 dvdd 0 sg13g2_buf_1",
-             "xbuffer_clock latch_clk dvdd dvdd 0 sg13g2_buf_1",
              "xbuffer_trim5 trim5 dvdd dvdd 0 sg13g2_buf_1",
              *(f"xbuffer_trim{bit} trim{bit} 0 dvdd 0 sg13g2_buf_1" for bit in range(4, -1, -1)),
              "xbuffer_half half 0 dvdd 0 sg13g2_buf_1"]
-    for side, back in (("p", back_p), ("n", stop)):
+    for side, start in holds.items():
         for bit in BITS:
-            start = switch_times[side][bit]
-            lines += [f"vdac_{side}{bit} dac_{side}{bit}_in 0 pwl(0 0 {start:.6e} 0 {start + 1e-9:.6e} {{vdd}} "
-                      f"{back:.6e} {{vdd}} {back + 1e-9:.6e} 0)",
+            switch = start + (9 - bit) * PERIOD
+            lines += [f"vdac_{side}{bit} dac_{side}{bit}_in 0 {pwl([(switch, high), (start + 10 * PERIOD, '0')])}",
                       f"xbuffer_dac_{side}{bit} dac_{side}{bit} dac_{side}{bit}_in dvdd 0 sg13g2_buf_1"]
     dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in BITS)
     lines += ["",
@@ -144,27 +163,31 @@ def weight_deck(vref):
               "save xanalog.top_p xanalog.top_n vref",
               f"tran 10n {stop:.6e} uic",
               f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
+
+    # The switching plate just before each decision.
     for side in "pn":
-        times = [switch_times[side][bit] for bit in BITS] + [switch_times[side][0] + spacing]
-        for index, bit in enumerate(BITS):
-            before, after = times[index] - 10e-9, times[index + 1] - 10e-9
-            lines += [f"meas tran before_{side}{bit} find v(xanalog.top_{side}) at={before:.6e}",
-                      f"meas tran after_{side}{bit} find v(xanalog.top_{side}) at={after:.6e}",
-                      f"let step_{side}{bit} = (before_{side}{bit} - after_{side}{bit}) / reference",
-                      f"print step_{side}{bit}"]
+        for cycle in range(10):
+            decide = holds[side] + (cycle + 0.5) * PERIOD - 2e-9
+            lines.append(f"meas tran plate_{side}{cycle}_{side} find v(xanalog.top_{side}) at={decide:.6e}")
     lines += ["quit", ".endc"]
     return "\n".join(lines)
 
 
 def weights(vref):
-    log = spice.run(weight_deck(vref), "weights")
+    """Top-plate step of each group over the reference, read between the decisions of the two
+    conversions in which that side's groups switch down one a cycle."""
+    log = spice.run(weight_deck(), "weights")
     found = {}
     for side in "pn":
-        for bit in BITS:
-            value = spice.values(log, f"step_{side}{bit}")
+        plate = []
+        for cycle in range(10):
+            value = spice.values(log, f"plate_{side}{cycle}_{side}")
             if len(value) != 1:
-                raise ModelError(f"no step for group {side}{bit}")
-            found[side, bit] = value[0]
+                raise ModelError(f"no plate {side} at decision {cycle}")
+            plate.append(value[0])
+        for index, bit in enumerate(BITS):
+            found[side, bit] = (plate[index] - plate[index + 1]) / vref
+
     # The steps are taken as they come, so a broken array shows in the model's codes. Only a step that
     # points the wrong way or exceeds the swing can't be a plate's response.
     for (side, bit), step in found.items():

@@ -249,6 +249,15 @@ Benches
   preamplifier outputs. The start-up search cancels it, but latch_hold drove +-1 mV about zero and lost
   two decisions at ff_hot, where -1 mV lies above the threshold. The deck now searches the threshold first
   (8 trials, 62.5 uV) and steps the input 1 mV either side of it.
+- The latch's wiring was then balanced. Each Metal1 stub had stopped at its own track and so crossed only
+  the tracks nearer the row, which were always the _p tracks; in_p was contacted on its outer finger and
+  in_n on its inner one, so outp's track ran beside decide_p (+0.30 fF); stack_p lay beside the tail's
+  drain and stack_n beside avdd (0.18 fF); decide_n's column ran 1 um further. The latch rows are now
+  drawn mirrored (doc/layout.rst), the decide nodes carry 18.88 and 18.90 fF and the area is unchanged. At
+  code 31 with half the nominal threshold is -0.03, +0.03 and -0.03 mV at tt, ss_cold and ff_hot (scratch
+  runs of the decision deck's search), and at code 32 the decision deck finds -0.469, -0.406 and -0.594
+  mV against -0.469, -0.469 and -0.531 mV on the schematic, where 32 units stand against 31. The decision
+  at ff_hot, which had stopped, reads 62.0 and 71.6 ns (signoff sim decision, 2026-12-26).
 - The decision deck only printed a message when the decision 1 mV beyond the threshold was wrong or stale,
   or when the preamplifier settled the wrong way, so the row counted one value fewer and still passed. At
   the crossing ff_hot_wcs (make crossings, 2026-12-25) the +1 mV case settled at -0.054 mV: the latch's
@@ -296,11 +305,11 @@ deck and the decision time from the decision deck.
 - The model bench first ran the whole decision deck, 10 min 51 s at tt (signoff sim model, 2026-12-26),
   two thirds of it in the search for the shortest latch delay, which the model does not use. It now runs
   the deck without that search.
-- At ff_hot the decision deck stops: 1 mV above the threshold of -1.66 mV the preamplifier settles on the
-  wrong side of zero, because the latch's offset referred to the input is larger than 1 mV there
-  (latch_offset in signoff/pending). The latch still decides right. The model takes the preamplifier's
-  settling time from the same deck without its demand on the settled sign, and a wrong or stale decision
-  still ends the run.
+- Before the latch was balanced, the decision deck stopped at ff_hot: 1 mV above the threshold of
+  -1.66 mV the preamplifier settled on the wrong side of zero, because the latch's offset referred to the
+  input was larger than 1 mV. The latch still decided right. The same happens with too little
+  preamplifier gain (the circuit fault below), so the model takes the preamplifier's settling time from
+  the deck without its demand on the settled sign, and a wrong or stale decision still ends the run.
 - The first circuit fault for the model left the preamplifier's output capacitors out. The comparator's
   noise estimate rose only from 269 to 312 uV, because the outputs' own wiring still limits the bandwidth
   and the latch's share stays, and the model's SNDR read 58.67 dB, inside its row. The planted fault is now

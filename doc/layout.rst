@@ -49,8 +49,11 @@ The figures are the extracted coupling capacitance of one net to another, summed
 
 - vip and vin run innermost, with avss outside them, and vbp runs between the avss and avdd trunks.
   vip and vin each see under 1.1 fF of any net that moves in a conversion.
-- The latch core row has an avdd track on either side of its nets. The decide nodes carry 16.3 and
-  16.6 fF and the stack nodes 10.7 and 10.9 fF.
+- The latch core row has an avdd track on either side of its nets. In the five latch rows every Metal1
+  stub runs through the whole depth of its zone, each input gate is contacted on the finger nearest the
+  axis, the Metal3 columns of a pair span the same height and the logic rows' right halves mirror their
+  left halves. The decide nodes carry 18.88 and 18.90 fF and the stack nodes 12.16 and 12.17 fF, and each
+  pair differs by at most 0.024 fF to any one net (signoff extract, 2026-12-26).
 - outp and outn lie side by side between two avdd tracks in every trim row, and an avss shield track
   lies beside outn in the preamplifier's NMOS row, where outp's other neighbour is avss. Each output
   carries 73.6 and 74.1 fF of wiring to other nets and 37.6 fF to the other output

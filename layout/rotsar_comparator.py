@@ -98,8 +98,8 @@ class Tap:
 
 class Row:
     # Tracks follow the order in which the row meets its nets, unless drains or gates give another one.
-    def __init__(self, items, well=False, gap=GAP, drains=None, gates=None):
-        self.items, self.well, self.gap = items, well, gap
+    def __init__(self, items, well=False, gap=GAP, drains=None, gates=None, mirrored=False):
+        self.items, self.well, self.gap, self.mirrored = items, well, gap, mirrored
         self.width = sum(item.width for item in items) + um(gap) * (len(items) - 1)
         self.height = max(item.height for item in items)
         self.gates = ordered(gates, [item.gate for item in items if item.gate])
@@ -135,7 +135,7 @@ def base(net):
 # that meets more than one channel runs on a Metal3 column of its own: a trunk beside the rows for the
 # ports, the supplies and slow nets, or a local column among the devices where capacitance counts.
 
-def build(rows, axis, trunk_pairs, local, ports):
+def build(rows, axis, trunk_pairs, local, ports, pairs=()):
     channels = []
     for k in range(len(rows) + 1):
         lower = rows[k - 1].gates if k > 0 else []
@@ -162,6 +162,9 @@ def build(rows, axis, trunk_pairs, local, ports):
     height = y + um(1.0)
 
     # DEVICES AND STUBS
+    # A mirrored row runs every stub through the whole depth of its zone and contacts each gate on the
+    # finger nearest the axis. Each track of a pair is then crossed by the mirror image of its partner's
+    # stubs, where a stub that stopped at its own track crossed only the tracks nearer the row.
     reach = {}
     for k, row in enumerate(rows):
         x = snap(axis - row.width // 2)
@@ -170,16 +173,21 @@ def build(rows, axis, trunk_pairs, local, ports):
             for (left, bottom, right, _), net in zip(item.metal, item.stripes):
                 centre = x + (left + right) // 2
                 track = tracks[label(net), k, "drain"]
-                rect(METAL1, centre - 80, track - 100, centre + 80, row_y[k] + bottom + 100)
+                end = tracks[row.drains[0], k, "drain"] if row.mirrored else track
+                rect(METAL1, centre - 80, end - 100, centre + 80, row_y[k] + bottom + 100)
                 via(centre, track, "Metal1", "Metal2")
                 reach.setdefault((net, k, "drain"), []).append(centre)
             if item.gate:
                 edge = row_y[k] + item.height
                 rect(GATPOLY, x + item.poly[0][0], edge + 100, x + item.poly[-1][2], edge + 500)
-                centre = x + (item.poly[0][0] + item.poly[0][2]) // 2
+                finger = item.poly[0]
+                if row.mirrored:
+                    finger = min(item.poly, key=lambda poly: abs(x + (poly[0] + poly[2]) // 2 - axis))
+                centre = x + (finger[0] + finger[2]) // 2
                 via(centre, edge + 350, "GatPoly", "Metal1")
                 track = tracks[item.gate, k + 1, "gate"]
-                rect(METAL1, centre - 80, edge + 300, centre + 80, track + 100)
+                end = tracks[row.gates[-1], k + 1, "gate"] if row.mirrored else track
+                rect(METAL1, centre - 80, edge + 300, centre + 80, end + 100)
                 via(centre, track, "Metal1", "Metal2")
                 reach.setdefault((item.gate, k + 1, "gate"), []).append(centre)
             x = snap(x + item.width + um(row.gap))
@@ -208,8 +216,12 @@ def build(rows, axis, trunk_pairs, local, ports):
         rect(METAL2, min(ends) - 145 - spare, track - 100, max(ends) + 145 + spare, track + 100)
         for x in trunks.get(net, []):
             via(x, track, "Metal2", "Metal3")
+    # The columns of a mirrored pair span the same height.
+    spans = dict(levels)
+    for first, second in pairs:
+        spans[first] = spans[second] = levels[first] + levels[second]
     for net, xs in trunks.items():
-        low, high = min(levels[net]) - 300, max(levels[net]) + 300
+        low, high = min(spans[net]) - 300, max(spans[net]) + 300
         if net in ports:
             high = height
             top.shapes(METAL3_PIN).insert(pya.Box(xs[0] - 145, high - 500, xs[0] + 145, high))
@@ -362,13 +374,16 @@ def pair_row(pattern):
     return Row([dummy, *fingers, dummy], well=True)
 
 
+# The input devices have top on their outer stripes. With the stack nodes outside, stack_p lay beside the
+# tail's drain and stack_n beside its source, and the 0.18 fF difference to top moved the threshold by
+# 0.3 mV at ff_hot.
 LATCH_CORE_P = Row([
     pmos(["decide_n", "stack_n"], "decide_p", "2u", "0.3u"),
-    pmos(["stack_n", "top", "stack_n", "top", "stack_n"], "outp", "8u", "0.5u", 4),
+    pmos(["top", "stack_n", "top", "stack_n", "top"], "outp", "8u", "0.5u", 4),
     pmos(["avdd", "top"], "clock", "1u", "0.5u"),
-    pmos(["stack_p", "top", "stack_p", "top", "stack_p"], "outn", "8u", "0.5u", 4),
+    pmos(["top", "stack_p", "top", "stack_p", "top"], "outn", "8u", "0.5u", 4),
     pmos(["stack_p", "decide_p"], "decide_n", "2u", "0.3u"),
-], well=True, drains=["avdd+shield", "decide_n", "stack_n", "top", "stack_p", "decide_p", "avdd"])
+], well=True, drains=["avdd+shield", "decide_n", "stack_n", "top", "stack_p", "decide_p", "avdd"], mirrored=True)
 
 LATCH_DETECT_P = Row([
     p_switch("set", "high_p_b", "0.6u"),
@@ -379,7 +394,7 @@ LATCH_DETECT_P = Row([
     pmos(["high_n_b", "avdd"], "decide_n", "1u", "0.13u"),
     pmos(["rise_n", "avdd"], "low_n_b", "0.6u", "0.13u"),
     pmos(["clear", "avdd"], "high_n_b", "0.6u", "0.13u"),
-], well=True)
+], well=True, mirrored=True)
 
 LATCH_LOGIC_P = Row([
     p_switch("hold_mid", "clear", "1.2u"),
@@ -391,11 +406,11 @@ LATCH_LOGIC_P = Row([
     p_switch("valid", "valid_b", "0.6u"),
     p_switch("clock_b", "latch_clk", "0.6u"),
     p_switch("clock", "clock_b", "2u"),
-    p_switch("won_n_mid", "high_n_b", "1.2u"),
-    pmos(["won_n_mid", "won_n"], "rise_p", "1.2u", "0.13u"),
-    p_switch("hold_b_mid", "set", "1.2u"),
-    pmos(["hold_b_mid", "cmp_b"], "cmp", "1.2u", "0.13u"),
-], well=True)
+    pmos(["won_n", "won_n_mid"], "rise_p", "1.2u", "0.13u"),
+    pmos(["won_n_mid", "avdd"], "high_n_b", "1.2u", "0.13u"),
+    pmos(["cmp_b", "hold_b_mid"], "cmp", "1.2u", "0.13u"),
+    pmos(["hold_b_mid", "avdd"], "set", "1.2u", "0.13u"),
+], well=True, mirrored=True)
 
 LATCH_CORE_N = Row([
     n_switch("set", "high_p_b", "0.3u"),
@@ -412,7 +427,7 @@ LATCH_CORE_N = Row([
     nmos(["high_n_b", "avss"], "decide_n", "0.15u", "1u"),
     nmos(["rise_n", "avss"], "low_n_b", "0.3u", "0.13u"),
     nmos(["clear", "avss"], "high_n_b", "0.3u", "0.13u"),
-])
+], mirrored=True)
 
 LATCH_LOGIC_N = Row([
     n_switch("cmp", "clear", "0.3u"),
@@ -424,11 +439,11 @@ LATCH_LOGIC_N = Row([
     n_switch("valid", "valid_b", "0.3u"),
     n_switch("clock_b", "latch_clk", "0.3u"),
     n_switch("clock", "clock_b", "1u"),
-    n_switch("won_n", "high_n_b", "0.3u"),
-    n_switch("won_n", "rise_p", "0.3u"),
-    n_switch("cmp_b", "set", "0.3u"),
-    n_switch("cmp_b", "cmp", "0.3u"),
-])
+    nmos(["won_n", "avss"], "rise_p", "0.3u", "0.13u"),
+    nmos(["won_n", "avss"], "high_n_b", "0.3u", "0.13u"),
+    nmos(["cmp_b", "avss"], "cmp", "0.3u", "0.13u"),
+    nmos(["cmp_b", "avss"], "set", "0.3u", "0.13u"),
+], mirrored=True)
 
 BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
 
@@ -514,7 +529,10 @@ LOCAL = {"outp": -2.5, "outn": 2.5, "decide_p": -3.1, "decide_n": 3.1, "stack_p"
          "rise_p": -7.1, "rise_n": 7.1, "won_p": -7.7, "won_n": 7.7, "clock": 0.0, "clock_b": 18.0,
          "valid_b": -8.9, "cmp_b": 8.9, "en_late": -20.0, "equalise": 20.0}
 
-levels, channels, trunks, row_y, edges = build(ROWS, 0, TRUNKS, LOCAL, PORTS)
+PAIRS = [("outp", "outn"), ("decide_p", "decide_n"), ("stack_p", "stack_n"), ("high_p_b", "high_n_b"),
+         ("low_p_b", "low_n_b"), ("set", "clear"), ("rise_p", "rise_n"), ("won_p", "won_n")]
+
+levels, channels, trunks, row_y, edges = build(ROWS, 0, TRUNKS, LOCAL, PORTS, PAIRS)
 well_ring(channels, levels, edges, 0, 2, "avdd")
 well_ring(channels, levels, edges, PREAMP_N_ROW + 1, len(ROWS) - 1, "avdd")
 

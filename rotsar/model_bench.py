@@ -256,8 +256,8 @@ def decision_body():
     use and which takes two thirds of the deck's time, and without its demand that the preamplifier
     settle with the sign of the decision.
 
-    Where the latch's own offset, referred to the input, exceeds the 1 mV overdrive (the drawn latch at
-    ff_hot), the preamplifier settles on the other side of zero and the latch still decides right. The
+    Where the latch's own offset, referred to the input, exceeds the 1 mV overdrive (a preamplifier with
+    too little gain), the preamplifier settles on the other side of zero and the latch still decides right. The
     time to 90% of that settled output is still the preamplifier's settling time that the model needs,
     and a wrong or stale decision still ends the run."""
     lines = deck_body("decision.sp").splitlines()

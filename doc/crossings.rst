@@ -169,10 +169,12 @@ threshold nor the shortest delay has a limit.
 
 The slowest decision is 104.1 ns at ss_hot, 296 ns inside the limit. At ff_hot_wcs the preamplifier settled
 at -0.054 mV 1 mV above the threshold, the wrong sign, so the deck gave no decision time for that sign
-(make crossings printed 15 values and marked the row as met). The latch's wiring puts the comparator's
-nominal threshold at -1.53 mV there, so at the threshold the preamplifier's output sits at about -1.5 mV and
-1 mV above it is still below zero (doc/design_notes.rst). The deck now ends with an error in this case, and
-this crossing is listed as not met in signoff/pending (latch_offset).
+(make crossings printed 15 values and marked the row as met). The latch's wiring put the comparator's
+nominal threshold at -1.53 mV there, so at the threshold the preamplifier's output sat at about -1.5 mV and
+1 mV above it was still below zero (doc/design_notes.rst). The deck now ends with an error in this case.
+With the latch rows drawn mirrored, the decision deck alone at ff_hot_wcs finds a threshold of -0.594 mV,
+the preamplifier settles at +1.31 and -1.60 mV, and the decision takes 63.7 and 70.8 ns (signoff sim
+decision --corner ff_hot_wcs, 2026-12-26). The other crossings were not run again on that drawing.
 
 Comparator noise
 ----------------

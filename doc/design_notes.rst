@@ -278,24 +278,36 @@ Model and logic
 
 The model (rtl/rotsar_model.sv) is the analog part in real numbers around the same engine that the
 transistor benches run. Its bench (rotsar/model_bench.py) takes every parameter from block runs of the
-corner: the arrays' top-plate steps from a transient of both arrays behind their switches and the idle
-comparator, the unit capacitance from an .ac run, the thresholds at trim codes 32, 0 and 63 and at 0.45 and
-0.05 V common mode from the threshold searches of comparator_offset, the noise from the comparator_noise
-deck and the decision time from the decision deck.
+corner: the arrays' top-plate steps from transients of both arrays behind their switches and the
+comparator, the unit capacitance from an .ac run, the thresholds at trim code 32 and at 0.45 and 0.05 V
+common mode from the threshold searches of comparator_offset, the trim step from the preamplifier's DC
+output, the noise from the comparator_noise deck and the decision time from the decision deck.
 
 - The arrays' steps were first taken with the comparator idle, 400 ns after each group switched. The
   model's codes then differed from the transistors' by up to 2 LSB at tt (signoff sim agreement,
-  2026-12-26): the idle comparator's input capacitance is not the one that a decision sees, and the model's
-  full scale came out 0.28% wider. The steps are now read just before each decision of two conversions
-  (+0.72 V with the p groups switching one a cycle, then -0.72 V for the n groups), with the latch clock,
-  pre_en and the array lines driven as the engine drives them, and the model's codes at the eight levels
-  of the conversion bench differ by at most 1 LSB at tt (scratch run on the same netlist).
+  2026-12-26): the model's full scale came out 0.28% wider than the converter's, because the preamplifier
+  is on when a decision is taken and its input pair then loads the plates more.
+- Read instead just before each decision of two conversions driven as the engine drives them (+0.72 V
+  with the p groups switching one a cycle, then -0.72 V for the n groups), the steps summed to the right
+  full scale but were not binary: with the preamplifier on, the input pair's capacitance changes as one
+  plate falls past the other, and group 7 came out 0.4 LSB heavier than twice group 6. As fixed weights
+  that error landed on every code, and the model's SNDR fell from 59.1 to 56.5 dB at tt and 55.5 dB at
+  ff_hot (clean-clone CI run of 2026-12-26). The model now takes the ratios of the steps from the idle
+  arrays and their sum for each side from the two conversions (a factor of 0.9979 at tt). Its codes
+  then differ from the transistors' by at most 1 LSB at tt, and the noiseless SNDR is 60.3 dB (scratch
+  runs on the CI run's netlist).
 - The same runs show two effects that the model leaves out. The plate at the high input is held about
   2 mV low, the other within 0.1 mV, because the preamplifier turns on with the sampling edge. The plate
   that loses a decision then falls by 0.4 to 1.8 mV in the next cycle while the other plate switches,
   which carries the codes outward again. The first alone, added to the model, made the difference 2 LSB,
   and a kick taken from a held conversion at -0.1 V read zero, because the fall needs the other plate to
   switch. Both are left out, and the held plates are taken as the inputs.
+- The model's threshold search at the bottom trim code stopped at ss_cold with a too small timestep at
+  node ibias, with 8 trials of 0.25 mV (clean-clone CI run of 2026-12-26) and again with offset_bench's
+  6 trials of 1 mV, each time at the trial within 0.5 mV of the threshold, where the nominal latch
+  regenerates slowly. The latch's offset is the same at every code, so the model now takes the trim step
+  from the enabled preamplifier's DC output at codes 0 and 63 over its DC gain at code 32 (0.895 mV per
+  code at ss_cold), and the thresholds only at the mid code.
 - Icarus 13 takes no string as a case expression, no unpacked array as a task or function port and no
   associative array, so the model reads its parameter file through an if chain and marks each name in a
   bit vector.

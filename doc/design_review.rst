@@ -38,7 +38,9 @@ written, and the plan or the design now carries its fix. No limit was eased.
      - A binary search keeps the last code below the offset, so the residual spans a whole trim step.
      - can break offset_after_calibration
      - one half unit on during the search only, so the search rounds
-     - calibration at ff_hot; the logic bench adds a case with the offset just below a trim level
+     - calibration at every CI corner; the logic bench's cases search_below_level_up and
+       search_below_level_down, with the offset just below a trim level (logic_bench, clean-clone CI run of
+       2026-12-26)
    * - R5
      - A thin-oxide sampling switch and the input short leak up to several mV during the hold at ff_hot.
      - eats the conversion margin
@@ -128,7 +130,9 @@ rows claimed. A later reading of the revised plan added R17 to R21.
      - a calibration fault passed
      - search behind the sampling switches, the short and the array capacitance with 0.7 V of differential
        input held, its sign alternating between samples
-     - calibration bench; the noisy search is not built yet (model)
+     - calibration bench; the model bench runs the start-up search 30,000 times at each CI corner with that
+       corner's comparator noise (clean-clone CI run of 2026-12-26), and the logic bench has a noisy search
+       with a fixed seed
    * - R13
      - The residual was taken with the latch clock and enables from ideal sources and a 48 ns off-time, not as
        the engine drives them.
@@ -147,7 +151,8 @@ rows claimed. A later reading of the revised plan added R17 to R21.
        bridges' initial 0 V, a state the chip never has.
      - idle figure of the wrong state
      - a reset edge at power-up, and the run checks that sample and latch_clk sit at their reset levels
-     - idle_power bench; the Icarus reset test is not built yet
+     - idle_power bench; the Icarus reset test logic_reset drives rst_n from 1 to 0 with the clock running
+       and cmp and valid unknown (clean-clone CI run of 2026-12-26)
    * - R16
      - Only the preamplifier's noise was measured, at 0.45 V, while the latch adds its integration noise and
        the LSBs are decided near 0.05 V.
@@ -178,7 +183,8 @@ rows claimed. A later reading of the revised plan added R17 to R21.
        length.
      - calibration fix never triggers
      - trigger at 1 search in 3,000, sequence length defined once
-     - not built yet (the model's noisy search)
+     - the model bench's 30,000 searches a corner, none above 1.5 mV (clean-clone CI run of 2026-12-26), so
+       the votes were not extended and the sequence stays at 18 cycles
    * - R21
      - Against 512 + g v a perfect converter reads 0.8 to 0.9 LSB, and with a gain of 0.95 the quarter-scale
        levels no longer straddle their transition.

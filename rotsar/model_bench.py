@@ -20,13 +20,11 @@ RESIDUAL_LIMIT_MV = 1.5
 SHARE_LIMIT = 1 / 3000
 MODEL_SOURCES = ["rtl/rotsar_sar.sv", "rtl/rotsar_model.sv", "benches/rotsar_model_tb.sv"]
 
-# Offset thresholds at the mid code within +-8 mV and the end codes' within their windows, as in
-# offset_bench, with the end codes resolved to 0.25 mV, so the step per code is good to 0.01 mV.
+# The searches of offset_bench for the mid code, within +-8 mV at both common modes.
 OFFSET_SEARCHES = [Search(32, common_mode=0.45, steps=7, span=0.008),
-                   Search(32, common_mode=0.05, steps=7, span=0.008),
-                   Search(63, steps=8, span=0.032, centre=-0.032),
-                   Search(0, steps=8, span=0.032, centre=0.032)]
-WIDE_SEARCHES = [Search(32, common_mode=0.45), Search(32, common_mode=0.05), Search(63), Search(0)]
+                   Search(32, common_mode=0.05, steps=7, span=0.008)]
+WIDE_SEARCHES = [Search(32, common_mode=0.45), Search(32, common_mode=0.05)]
+OVERDRIVE = 1e-3           # V either side of zero for the preamplifier's DC gain
 
 
 class ModelError(RuntimeError):
@@ -99,7 +97,7 @@ def pwl(points, level="0"):
     return "pwl(" + " ".join(values) + ")"
 
 
-def weight_deck():
+def conversion_deck():
     """Both arrays behind their switches and the comparator, driven as in two conversions: +0.72 V, in
     which the p groups switch down one a cycle from the MSB, then -0.72 V for the n groups. The plates
     are read just before each clock fall, where a decision is taken."""
@@ -173,20 +171,101 @@ def weight_deck():
     return "\n".join(lines)
 
 
+def idle_deck():
+    """Both arrays behind their switches and the idle comparator: a +0.72 V hold in which the p groups
+    switch down one by one from the MSB, 400 ns apart, then a -0.72 V hold for the n groups."""
+    open_p = 3.8333e-6
+    spacing = 0.4e-6
+    back_p = open_p + 10 * spacing
+    open_n = back_p + 2.2 * PERIOD
+    stop = open_n + 10 * spacing
+    switch_times = {side: {bit: start + (9 - bit) * spacing for bit in BITS}
+                    for side, start in (("p", open_p), ("n", open_n))}
+    lines = [f".include {threshold.stdcells()}",
+             f".include {ROOT}/cells/rotsar_analog.spice",
+             "",
+             "* SUPPLIES",
+             "vavdd avdd 0 pwl(0 0 100n {vdd})",
+             "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
+             "vvref vref 0 pwl(0 0 100n {vref})",
+             "iref ibias 0 pwl(0 0 100n 200n)",
+             "",
+             "* INPUT",
+             f"vlevel level 0 pwl(0 0.72 {back_p + 0.1e-6:.6e} 0.72 {back_p + 0.11e-6:.6e} -0.72)",
+             "bsource_p source_p 0 v={vcm}+v(level)/2",
+             "bsource_n source_n 0 v={vcm}-v(level)/2",
+             "rsource_p source_p vip 1k",
+             "rsource_n source_n vin 1k",
+             "",
+             "* CONTROLS",
+             "* Every line through an sg13g2_buf_1 on dvdd. The comparator idles with its latch in reset.",
+             f"vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {{vdd}} {open_p:.6e} {{vdd}} {open_p + 2e-9:.6e} 0 "
+             f"{back_p + 0.05e-6:.6e} 0 {back_p + 0.052e-6:.6e} {{vdd}} {open_n:.6e} {{vdd}} "
+             f"{open_n + 2e-9:.6e} 0)",
+             "xbuffer_sample sample sample_in dvdd 0 sg13g2_buf_1",
+             "xbuffer_short cal_short 0 dvdd 0 sg13g2_buf_1",
+             "xbuffer_enable pre_en 0 dvdd 0 sg13g2_buf_1",
+             "xbuffer_clock latch_clk dvdd dvdd 0 sg13g2_buf_1",
+             "xbuffer_trim5 trim5 dvdd dvdd 0 sg13g2_buf_1",
+             *(f"xbuffer_trim{bit} trim{bit} 0 dvdd 0 sg13g2_buf_1" for bit in range(4, -1, -1)),
+             "xbuffer_half half 0 dvdd 0 sg13g2_buf_1"]
+    for side, back in (("p", back_p), ("n", stop)):
+        for bit in BITS:
+            start = switch_times[side][bit]
+            lines += [f"vdac_{side}{bit} dac_{side}{bit}_in 0 pwl(0 0 {start:.6e} 0 {start + 1e-9:.6e} {{vdd}} "
+                      f"{back:.6e} {{vdd}} {back + 1e-9:.6e} 0)",
+                      f"xbuffer_dac_{side}{bit} dac_{side}{bit} dac_{side}{bit}_in dvdd 0 sg13g2_buf_1"]
+    dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in BITS)
+    lines += ["",
+              f"Xanalog vip vin ibias sample cal_short {dacs}",
+              "+ trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en cmp valid vref avdd 0 rotsar_analog",
+              "",
+              ".control",
+              "set num_threads=1",
+              "save xanalog.top_p xanalog.top_n vref",
+              f"tran 10n {stop:.6e} uic",
+              f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
+    for side in "pn":
+        times = [switch_times[side][bit] for bit in BITS] + [switch_times[side][0] + spacing]
+        for index, bit in enumerate(BITS):
+            before, after = times[index] - 10e-9, times[index + 1] - 10e-9
+            lines += [f"meas tran before_{side}{bit} find v(xanalog.top_{side}) at={before:.6e}",
+                      f"meas tran after_{side}{bit} find v(xanalog.top_{side}) at={after:.6e}",
+                      f"let step_{side}{bit} = (before_{side}{bit} - after_{side}{bit}) / reference",
+                      f"print step_{side}{bit}"]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
 def weights(vref):
-    """Top-plate step of each group over the reference, read between the decisions of the two
-    conversions in which that side's groups switch down one a cycle."""
-    log = spice.run(weight_deck(), "weights")
+    """Top-plate step of each group over the reference.
+
+    The ratios of the steps come from the idle arrays, where the comparator's input holds still, and
+    their sum for each side from two conversions driven as the engine drives them, read just before
+    each decision. With the preamplifier on, the input pair's capacitance changes as a plate falls past
+    the other, so the steps between decisions are not binary, and as fixed weights they would add their
+    error to every code."""
+    log = spice.run(idle_deck(), "weights")
     found = {}
     for side in "pn":
-        plate = []
-        for cycle in range(10):
-            value = spice.values(log, f"plate_{side}{cycle}_{side}")
+        for bit in BITS:
+            value = spice.values(log, f"step_{side}{bit}")
             if len(value) != 1:
-                raise ModelError(f"no plate {side} at decision {cycle}")
-            plate.append(value[0])
-        for index, bit in enumerate(BITS):
-            found[side, bit] = (plate[index] - plate[index + 1]) / vref
+                raise ModelError(f"no step for group {side}{bit}")
+            found[side, bit] = value[0]
+
+    log = spice.run(conversion_deck(), "conversion_steps")
+    for side in "pn":
+        first, last = (spice.values(log, f"plate_{side}{cycle}_{side}") for cycle in (0, 9))
+        if len(first) != 1 or len(last) != 1:
+            raise ModelError(f"no plate {side} at the first or last decision")
+        # The last decision is taken with every group switched.
+        switched = (first[0] - last[0]) / vref
+        idle = sum(found[side, bit] for bit in BITS)
+        if not idle > 0:
+            raise ModelError(f"the {side} groups do not step the plate")
+        for bit in BITS:
+            found[side, bit] *= switched / idle
 
     # The steps are taken as they come, so a broken array shows in the model's codes. Only a step that
     # points the wrong way or exceeds the swing can't be a plate's response.
@@ -228,16 +307,66 @@ def drawn_comparator(text):
 
 
 def offsets():
+    """Thresholds at the mid code, at 0.45 and 0.05 V of common mode, in volts."""
     try:
         found = threshold.thresholds(OFFSET_SEARCHES, name="offsets", steps=10)
     except threshold.OutsideRange as error:
         print(f"model: {error}; searching +-64 mV", file=sys.stderr)
         found = threshold.thresholds(WIDE_SEARCHES, name="offsets_wide", steps=10)
-    high, low, top, bottom = (value * 1e-3 for value in found)
-    step = (bottom - top) / 63
+    return found[0] * 1e-3, found[1] * 1e-3
+
+
+def trim_step():
+    """Threshold move per trim code in volts, from the enabled preamplifier's DC output at the end codes
+    over its DC gain at the mid code.
+
+    A threshold search at the end codes stopped at ss_cold with a too small timestep while the latch
+    regenerated slowly near its threshold. The latch's offset is the same at every code, so the step
+    needs only the preamplifier."""
+    supply, common = corner_value("vdd"), corner_value("vcm")
+    sources = [*(f"vtrim{bit} trim{bit}_in avss 0" for bit in range(5, -1, -1)), "vhalf half_in avss 0"]
+    lines = [f".include {threshold.stdcells()}",
+             "vavdd avdd 0 {vdd}",
+             "vdvdd dvdd 0 {vdd}",
+             "vavss avss 0 0",
+             "iref ibias avss 200n",
+             "Xbias ibias vbp dvdd avdd avss rotsar_bias",
+             "vsource_p vip avss {vcm}",
+             "vsource_n vin avss {vcm}",
+             "Xcomparator vip vin cal_short pre_en latch_clk trim5 trim4 trim3 trim2 trim1 trim0 half vbp",
+             "+ cmp valid avdd avss rotsar_comparator",
+             "* The preamplifier enabled and the latch in reset, every line through an sg13g2_buf_1.",
+             "xbuffer_enable pre_en dvdd dvdd avss sg13g2_buf_1",
+             "xbuffer_clock latch_clk dvdd dvdd avss sg13g2_buf_1",
+             "xbuffer_short cal_short avss dvdd avss sg13g2_buf_1",
+             *sources,
+             *(f"xbuffer_trim{bit} trim{bit} trim{bit}_in dvdd avss sg13g2_buf_1" for bit in range(5, -1, -1)),
+             "xbuffer_half half half_in dvdd avss sg13g2_buf_1",
+             ".control",
+             "set num_threads=1"]
+    for name, code, overdrive in (("low", 32, -OVERDRIVE), ("high", 32, OVERDRIVE), ("top", 63, 0.0),
+                                  ("bottom", 0, 0.0)):
+        lines += [*(f"alter vtrim{bit} dc = " + (f"{supply:g}" if (code >> bit) & 1 else "0") for bit in range(6)),
+                  f"alter vsource_p dc = {common + overdrive / 2:.9g}",
+                  f"alter vsource_n dc = {common - overdrive / 2:.9g}",
+                  "op",
+                  f"let output_{name} = v(xcomparator.outp) - v(xcomparator.outn)",
+                  f"print output_{name}"]
+    lines += ["quit", ".endc"]
+    log = spice.run("\n".join(lines), "trim_step")
+    output = {}
+    for name in ("low", "high", "top", "bottom"):
+        value = spice.values(log, f"output_{name}")
+        if len(value) != 1:
+            raise ModelError(f"no preamplifier output at {name}")
+        output[name] = value[0]
+    gain = (output["high"] - output["low"]) / (2 * OVERDRIVE)
+    if not gain > 0.1:
+        raise ModelError(f"preamplifier DC gain of {gain:.3f}")
+    step = (output["top"] - output["bottom"]) / gain / 63
     if not step > 0:
         raise ModelError(f"trim step of {step * 1e3:.3f} mV per code is not positive")
-    return high, low, step
+    return step
 
 
 def noise():
@@ -288,7 +417,8 @@ def parameters():
     counts, (width, length) = array_units(Path(spice.environment("SIGNOFF_NETLIST")).read_text())
     unit = unit_capacitance(width, length)
     steps = weights(vref)
-    high, low, trim_step = offsets()
+    high, low = offsets()
+    step = trim_step()
     noise_high, noise_low = noise()
     decision_time, latch_time = decision()
 
@@ -296,7 +426,7 @@ def parameters():
     switched = sum(count for plate, count in counts.items() if plate.startswith("plate"))
     plate = sum(switched * unit / sum(steps[side, bit] for bit in BITS) for side in "pn") / 2
     values = {"vref": vref, "plate_capacitance": plate, "temperature": corner_value("temp"),
-              "offset_high": high, "offset_low": low, "trim_step": trim_step,
+              "offset_high": high, "offset_low": low, "trim_step": step,
               "noise_high": noise_high, "noise_low": noise_low,
               "decision_time": decision_time, "latch_time": latch_time}
     for side in "pn":

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ STEPS = 11
 PRESET = 0.1
 HALF_PERIOD = 0.5 / 600e3
 COMMON_TOLERANCE = 2e-3
+STALL = "timestep too small"
 TRIAL = re.compile(r"^trial search=(\S+) diff=(\S+) preset=(\S+) preset_cmp=(\S+) cmp=(\S+) "
                    r"valid=(\S+) reset_valid=(\S+) supply=(\S+) common=(\S+)\s*$", re.M)
 
@@ -142,6 +144,10 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
     stop = trial_fall + 60e-9
     # The comparator comes from the run's netlist: the extracted one where signoff has the layout.
     lines = [f".include {stdcells()}",
+             "* ngspice stalled with a too small timestep at node ibias as the latch fired in some trials at",
+             "* ss_cold. A shunt of 1e-15 S on every node, the conductance of the project's gmin, removes the",
+             "* stall and leaves the thresholds as they were.",
+             ".options rshunt=1e15",
              "",
              "* SUPPLIES AND BIAS",
              "vavdd avdd 0 {vdd}",
@@ -229,15 +235,27 @@ def thresholds(searches, name="threshold", steps=STEPS, span=RANGE, drive="conve
     """Thresholds in mV (the differential input vip - vin at which cmp turns to 1), one per search,
     each searched over +-span volts in steps trials."""
     searches = list(searches)
-    log = spice.run(deck(searches, steps, span, drive), name)
-    trials = trial_lines(log)
+    try:
+        runs = [(spice.run(deck(searches, steps, span, drive), name), list(range(len(searches))))]
+    except spice.SimulationError as error:
+        if STALL not in str(error).lower() or len(searches) == 1:
+            raise
+        # ngspice can stall on a trial in which the latch regenerates slowly, after earlier trials in
+        # the same process, and run that trial in a fresh one. Each search then runs in a process of its
+        # own, which parses the same netlist and so draws the same mismatch sample.
+        print(f"{name}: {error}; each search again in a run of its own", file=sys.stderr)
+        runs = [(spice.run(deck([search], steps, span, drive), f"{name}_{index}"), [index])
+                for index, search in enumerate(searches)]
+
     found = []
-    for index in range(len(searches)):
-        own = [trial for trial in trials if trial.search == index]
-        expected = searches[index].steps or steps
-        if len(own) != expected:
-            raise MeasurementError(f"search {index} printed {len(own)} trials, not {expected}")
-        found.append(1e3 * threshold_from_trials(own, searches[index].common_mode))
+    for log, indices in runs:
+        trials = trial_lines(log)
+        for position, index in enumerate(indices):
+            own = [trial for trial in trials if trial.search == position]
+            expected = searches[index].steps or steps
+            if len(own) != expected:
+                raise MeasurementError(f"search {index} printed {len(own)} trials, not {expected}")
+            found.append(1e3 * threshold_from_trials(own, searches[index].common_mode))
     return found
 
 

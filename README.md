@@ -93,14 +93,15 @@ whole converter at the typical corner, the second runs the tests and the whole s
 `make test` runs the pytest tests of the measurement scripts and the layout rule scripts (LU.b tie
 distance and wide-line spacing, which the kit's KLayout deck does not hold), then `signoff run` on each
 configuration in signoff/. CI runs `.ci/run`, which installs what is missing and calls `make test`. The
-make targets mismatch-fit, crossings, neighbours and short-fault run outside CI, and their results are
-kept in doc/.
+make targets mismatch-fit, crossings, neighbours, short-fault, model-records and logic-flow run outside
+CI, and their results are kept in doc/.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library
-(ivlng), Icarus Verilog 13, KLayout 0.30 with its Python module, Python 3 with NumPy, the IHP SG13G2 kit
-under PDK_ROOT, and `signoff`, the sign-off command that judges every row and runs Magic and netgen for
-the drawn comparator. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which CI prints.
+(ivlng), Icarus Verilog 13, KLayout 0.30 with its Python module, OpenROAD-flow-scripts under FLOW_HOME with
+its ihp-sg13g2 platform (Yosys and OpenROAD), Python 3 with NumPy and matplotlib, the IHP SG13G2 kit under
+PDK_ROOT, and `signoff`, the sign-off command that judges every row and runs Magic and netgen for the drawn
+comparator. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending, which CI prints.
 
 ## Files
 
@@ -108,9 +109,10 @@ everything that failed is listed in signoff/pending, which CI prints.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; rotsar_cdac.spice and rotsar_trimdac.spice are written by the scripts beside them |
 | layout/ | the comparator's layout script and the picture of its layout, written by snapshot.py |
-| rtl/rotsar_sar.sv | SAR engine, compiled by the Makefile for ngspice's d_cosim |
-| benches/ | ngspice decks, and the co-simulation of the engine (rotsar_logic.inc) |
+| rtl/ | the SAR engine (rotsar_sar.sv), compiled by the Makefile for ngspice's d_cosim, and the real-number model of the analog part (rotsar_model.sv) |
+| flow/ | the engine's run through the stock OpenROAD flow: settings, SDC and the read-back of slack and power |
+| benches/ | ngspice decks, the co-simulation of the engine (rotsar_logic.inc) and the SystemVerilog testbenches of the engine and the model |
 | rotsar/ | measurement and command-bench scripts |
-| tests/ | pytest tests of the scripts |
+| tests/ | pytest tests of the scripts, test inputs (cases/) and the planted faults (faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, layout, mismatch and crossings notes |
+| doc/ | datasheet, design review, design notes, layout, mismatch, crossings and model records, and the attempts at each unmet item (attempts/) |

@@ -93,7 +93,9 @@ reports valid, and their outputs are equalised while they are off, so every comp
 same state. The plates' common mode falls from 0.45 V to about 0.07 V during a conversion.
 
 The full scale is set by the reference and the top-plate parasitic, 0.8 V x C/(C + Cp), where Cp includes
-the comparator's input. @FULLSCALE@
+the comparator's input. The top-plate parasitic, the comparator's input included, is about 6% of
+the array, so the full scale is +-0.750 V at tt (+-0.752 V at ss_cold and +-0.747 V at ff_hot), short of
+the specification's +-0.8 V (signoff/pending, full_scale). One LSB is 1.47 mV at tt.
 
 Calibration
 -----------

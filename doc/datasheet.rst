@@ -18,7 +18,61 @@ analysis and its devices are silent in a transient.
 Summary
 -------
 
-@SUMMARY@
+The figures are from the clean-clone CI run of 2026-12-26 started at 03:32 UTC unless named otherwise, the transistor figures at the typical
+corner (tt, 1.2 V, 27 C) with the worst of the three CI corners beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - worst corner
+     - Source
+   * - resolution and rate
+     - 10 bits, 50 kS/s
+     -
+     - design
+   * - full scale, differential
+     - +-0.750 V
+     - +-0.747 V (ff_hot)
+     - transistors
+   * - code error at eight DC levels, after the gain fit
+     - @CE_TT@ LSB
+     - @CE_WORST@
+     - transistors
+   * - SNDR at -1 dBFS, 4096 points
+     - @SNDR_TT@ dB
+     - @SNDR_WORST@
+     - model
+   * - ENOB
+     - @ENOB_TT@
+     -
+     - model
+   * - analog power at 50 kS/s
+     - @P_TT@ uW
+     - @P_FF@ uW (ff_hot)
+     - transistors
+   * - logic power at 600 kHz
+     - 3.75 uW
+     -
+     - stock flow, estimate
+   * - offset before trim, sigma of 30 samples
+     - @SIG_TT@ mV
+     - @SIG_WORST@
+     - extracted comparator
+   * - residual offset after calibration, largest of 30 samples
+     - @RES_TT@ mV
+     - @RES_WORST@
+     - extracted comparator and engine
+   * - decision time at 1 mV overdrive
+     -
+     - @DEC@ ns (ss_cold)
+     - extracted comparator
+   * - comparator noise, estimate from .noise
+     - @CN_TT@ uV rms
+     - @CN_WORST@
+     - extracted comparator
 
 Ports
 -----
@@ -108,27 +162,65 @@ majority. During the search the half unit adds half a trim step, so the search r
 truncating. cal_done rises on the 19th rising edge after rst_n is released (31.7 us), the first sample is
 taken on the 21st and the first done pulses on the 31st. No done pulse comes before cal_done.
 
-@CALIBRATION@
+The model bench runs the search 30,000 times at each corner with that corner's comparator noise and
+trim step, over offsets drawn with a sigma of 5 mV. None of them left more than 1.5 mV (the largest
+@MODELRES@), so bits 5 to 2 keep one comparison each.
 
 Results
 -------
 
-@RESULTS@
+Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 03:32 UTC. The whole-converter rows run the
+extracted comparator with the schematic switches, arrays and bias; the other comparator rows run the
+extracted comparator alone, with a plain capacitor for each array. Mismatch figures come from 30
+fixed-seed samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+@RESULT_ROWS@
+
+- The code error is taken against the line through code centres, 511.5 + g v, with only the gain g
+  fitted from the two end levels, so offset counts.
+- The residual offset is the larger of the thresholds at 0.45 V and 0.05 V input common mode after the
+  start-up search, found to 62.5 uV.
+- The decision time is counted from the start of the comparison, after a full-scale decision of the other
+  sign, until the preamplifier's output has reached 90% of its settled value, plus the latch's own time to
+  valid, the slower of 1 mV above and below the threshold.
+- The noise figures are estimates from .noise. The comparator's noise adds the latch's integration noise,
+  referred through the preamplifier's measured gain, to the preamplifier's, at 0.45 and 0.05 V common
+  mode.
+- The model's parameters are taken at each corner from block runs of that corner (doc/design_notes.rst,
+  Model and logic). Its SNDR uses the comparator's noise estimate from .noise and kT/C noise. The model
+  holds no capacitor mismatch.
+
+The logic's figures come from the same run: the self-checking testbench around the model made
+@CHECKS@ checks with no failure, the Icarus reset test found no unknown output, and the stock OpenROAD
+flow on sg13g2_stdcell routed the engine with no violation, a worst setup slack of 97.6 ns and a worst
+hold slack of 0.094 ns over the slow and fast corners with a 5% derate read back from the timer.
 
 Figures
 -------
 
 .. figure:: plots/spectrum_tt.png
 
-   @SPECTRUM_CAPTION@
+   Spectrum of the model at tt, 16384 points at -1 dBFS, with the comparator's noise estimate and kT/C
+   noise (make model-records on the model bench's run of 2026-12-26, doc/model_records.rst).
 
 .. figure:: plots/linearity_tt.png
 
-   @LINEARITY_CAPTION@
+   DNL and INL of the model at tt by code density, 65536 points of a sine overdriven to 1.02 of full
+   scale (the same run).
 
 .. figure:: plots/offsets_tt.png
 
-   @OFFSETS_CAPTION@
+   Offset before trim and residual after calibration of the extracted comparator, 30 samples at tt
+   (clean-clone CI run of 2026-12-26 started at 03:32 UTC; python3 -m rotsar.plots).
 
 .. figure:: ../layout/rotsar_comparator.png
 
@@ -138,9 +230,31 @@ Figures
 Power and figure of merit
 -------------------------
 
-@POWER@
+The analog power at 50 kS/s, from avdd and vref with the bias current and the reference charge, is
+@P_TT@ uW at tt, @P_SS@ uW at ss_cold and @P_FF@ uW at ff_hot (transistors). With the clock stopped and
+reset held it is @IDLE@ uW, the bias and leakage.
+
+The logic's power at 600 kHz is an estimate from OpenSTA's report_power on the routed engine at the typical
+Liberty corner, with cmp and valid toggling half as often as the clock. It reads 3.75 uW, of which about
+2.5 uW is the clock reaching the 60 flip-flops and their tree. The converter's headline of under 3 uW is
+met by the analog power alone; with the logic the whole macro draws about @P_ALL@ uW at tt. Gating the
+engine's clock is left for a later change.
+
+The Walden figure of merit, P / (2^ENOB fs), with the model's SNDR at tt (@SNDR_TT@ dB, ENOB @ENOB_TT@)
+and the analog power at tt, is @FOM@ fJ per conversion step, and @FOM_ALL@ fJ with the logic's estimate.
 
 Limits of this release
 ----------------------
 
-@LIMITS@
+Everything that is not met is listed in signoff/pending, with the attempts at each in doc/attempts/.
+
+- The full scale is +-0.750 V at tt, not the specification's +-0.8 V, because of the top-plate parasitic.
+- The residual offset after calibration is inside the specification's 1.5 mV but reaches @RES_WORST_MV@ mV
+  against the plan's 0.9 mV, where mismatch widens the trim step at the 31/32 carry.
+- At ss_cold the latch can settle undecided when its input lies within 62.5 uV of its threshold, and then
+  keeps the previous decision.
+- The input pair has less headroom than planned at 0.05 V common mode at the sf crossing, where the gain
+  falls 7.8% (doc/crossings.rst).
+- The model SNDR stretch of 59 dB is met at ss_cold only.
+- CI takes about 70 minutes on 8 cores against the aim of 30.
+- The logic's power is not part of any row and is larger than the analog power.

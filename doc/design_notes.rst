@@ -374,6 +374,51 @@ the run. A second clean-clone run, after the changes to the threshold searches a
 while make crossings ran on three of the same eight cores, and a third, after the decision deck's change,
 3823 s, with the second's last runs beside it for its first 27 minutes.
 
+The clean-clone CI run of 2026-12-26 started at 01:51 UTC, the first with the model, agreement and logic
+benches, took 4219 s. Each run of a bench is one ngspice or Icarus process on one core, so its time from
+the command line that signoff writes to its last log is its CPU time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Median run
+   * - calibration
+     - 90
+     - 190.1
+     - 127 s
+   * - comparator_offset
+     - 90
+     - 114.1
+     - 75 s
+   * - conversion
+     - 6
+     - 75.6
+     - 716 s
+   * - agreement
+     - 3
+     - 41.5
+     - 1057 s
+   * - model
+     - 3
+     - 16.1
+     - 370 s
+   * - decision
+     - 1
+     - 6.5
+     - 390 s
+   * - sample_hold, latch_hold, comparator_noise, logic_flow, idle_power, preamp_noise, logic_bench,
+       logic_reset
+     - 16
+     - 9.7
+     - under 100 s each
+
+The planted fault on the loads reran the model at the three corners (363 s of the faults check). The two
+mismatch benches alone hold 304 of the 454 CPU minutes.
+
 The first cut's CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores, comparator from
 its schematic) took 1336 s wall and 173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90
 runs, then comparator_offset at 506 s. One calibration sample takes about 73 s and one comparator_offset

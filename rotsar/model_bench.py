@@ -97,6 +97,33 @@ def pwl(points, level="0"):
     return "pwl(" + " ".join(values) + ")"
 
 
+def converter_supplies():
+    """The analog part's cells and its supplies, ramped up from zero in 100 ns."""
+    return [f".include {threshold.stdcells()}",
+            f".include {ROOT}/cells/rotsar_analog.spice",
+            "",
+            "* SUPPLIES",
+            "vavdd avdd 0 pwl(0 0 100n {vdd})",
+            "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
+            "vvref vref 0 pwl(0 0 100n {vref})",
+            "iref ibias 0 pwl(0 0 100n 200n)",
+            ""]
+
+
+def converter_run(stop):
+    """The analog part and the start of a transient from power-up to stop that saves the plates."""
+    dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in BITS)
+    return ["",
+            f"Xanalog vip vin ibias sample cal_short {dacs}",
+            "+ trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en cmp valid vref avdd 0 rotsar_analog",
+            "",
+            ".control",
+            "set num_threads=1",
+            "save xanalog.top_p xanalog.top_n vref",
+            f"tran 10n {stop:.6e} uic",
+            f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
+
+
 def conversion_deck():
     """Both arrays behind their switches and the comparator, driven as in two conversions: +0.72 V, in
     which the p groups switch down one a cycle from the MSB, then -0.72 V for the n groups. The plates
@@ -115,15 +142,7 @@ def conversion_deck():
         for cycle in range(10):
             clock += [(start + (cycle + 0.5) * PERIOD, "0"), (start + (cycle + 1) * PERIOD, high)]
 
-    lines = [f".include {threshold.stdcells()}",
-             f".include {ROOT}/cells/rotsar_analog.spice",
-             "",
-             "* SUPPLIES",
-             "vavdd avdd 0 pwl(0 0 100n {vdd})",
-             "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
-             "vvref vref 0 pwl(0 0 100n {vref})",
-             "iref ibias 0 pwl(0 0 100n 200n)",
-             "",
+    lines = [*converter_supplies(),
              "* INPUT",
              f"vlevel level 0 {pwl([(first + 10.5 * PERIOD, '-0.72')], '0.72')}",
              "bsource_p source_p 0 v={vcm}+v(level)/2",
@@ -151,16 +170,7 @@ def conversion_deck():
             switch = start + (9 - bit) * PERIOD
             lines += [f"vdac_{side}{bit} dac_{side}{bit}_in 0 {pwl([(switch, high), (start + 10 * PERIOD, '0')])}",
                       f"xbuffer_dac_{side}{bit} dac_{side}{bit} dac_{side}{bit}_in dvdd 0 sg13g2_buf_1"]
-    dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in BITS)
-    lines += ["",
-              f"Xanalog vip vin ibias sample cal_short {dacs}",
-              "+ trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en cmp valid vref avdd 0 rotsar_analog",
-              "",
-              ".control",
-              "set num_threads=1",
-              "save xanalog.top_p xanalog.top_n vref",
-              f"tran 10n {stop:.6e} uic",
-              f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
+    lines += converter_run(stop)
 
     # The switching plate just before each decision.
     for side in "pn":
@@ -181,15 +191,7 @@ def idle_deck():
     stop = open_n + 10 * spacing
     switch_times = {side: {bit: start + (9 - bit) * spacing for bit in BITS}
                     for side, start in (("p", open_p), ("n", open_n))}
-    lines = [f".include {threshold.stdcells()}",
-             f".include {ROOT}/cells/rotsar_analog.spice",
-             "",
-             "* SUPPLIES",
-             "vavdd avdd 0 pwl(0 0 100n {vdd})",
-             "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
-             "vvref vref 0 pwl(0 0 100n {vref})",
-             "iref ibias 0 pwl(0 0 100n 200n)",
-             "",
+    lines = [*converter_supplies(),
              "* INPUT",
              f"vlevel level 0 pwl(0 0.72 {back_p + 0.1e-6:.6e} 0.72 {back_p + 0.11e-6:.6e} -0.72)",
              "bsource_p source_p 0 v={vcm}+v(level)/2",
@@ -215,16 +217,7 @@ def idle_deck():
             lines += [f"vdac_{side}{bit} dac_{side}{bit}_in 0 pwl(0 0 {start:.6e} 0 {start + 1e-9:.6e} {{vdd}} "
                       f"{back:.6e} {{vdd}} {back + 1e-9:.6e} 0)",
                       f"xbuffer_dac_{side}{bit} dac_{side}{bit} dac_{side}{bit}_in dvdd 0 sg13g2_buf_1"]
-    dacs = " ".join(f"dac_{side}{bit}" for side in "pn" for bit in BITS)
-    lines += ["",
-              f"Xanalog vip vin ibias sample cal_short {dacs}",
-              "+ trim5 trim4 trim3 trim2 trim1 trim0 half latch_clk pre_en cmp valid vref avdd 0 rotsar_analog",
-              "",
-              ".control",
-              "set num_threads=1",
-              "save xanalog.top_p xanalog.top_n vref",
-              f"tran 10n {stop:.6e} uic",
-              f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
+    lines += converter_run(stop)
     for side in "pn":
         times = [switch_times[side][bit] for bit in BITS] + [switch_times[side][0] + spacing]
         for index, bit in enumerate(BITS):

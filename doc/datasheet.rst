@@ -18,8 +18,8 @@ analysis and its devices are silent in a transient.
 Summary
 -------
 
-The figures are from the clean-clone CI run of 2026-12-26 started at 03:32 UTC unless named otherwise, the transistor figures at the typical
-corner (tt, 1.2 V, 27 C) with the worst of the three CI corners beside them.
+The figures are from the clean-clone CI run of 2026-12-26 started at 03:34 UTC unless named otherwise,
+at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners beside them.
 
 .. list-table::
    :header-rows: 1
@@ -38,40 +38,40 @@ corner (tt, 1.2 V, 27 C) with the worst of the three CI corners beside them.
      - +-0.747 V (ff_hot)
      - transistors
    * - code error at eight DC levels, after the gain fit
-     - @CE_TT@ LSB
-     - @CE_WORST@
+     - 0.24 LSB
+     - 0.98 LSB (ss_cold)
      - transistors
    * - SNDR at -1 dBFS, 4096 points
-     - @SNDR_TT@ dB
-     - @SNDR_WORST@
+     - 58.90 dB
+     - 58.79 dB (ff_hot)
      - model
    * - ENOB
-     - @ENOB_TT@
+     - 9.49
      -
      - model
    * - analog power at 50 kS/s
-     - @P_TT@ uW
-     - @P_FF@ uW (ff_hot)
+     - 1.69 uW
+     - 2.14 uW (ff_hot)
      - transistors
    * - logic power at 600 kHz
      - 3.75 uW
      -
      - stock flow, estimate
    * - offset before trim, sigma of 30 samples
-     - @SIG_TT@ mV
-     - @SIG_WORST@
+     - 1.53 mV
+     - 1.65 mV (ff_hot)
      - extracted comparator
    * - residual offset after calibration, largest of 30 samples
-     - @RES_TT@ mV
-     - @RES_WORST@
+     - 0.78 mV
+     - 1.16 mV (ff_hot)
      - extracted comparator and engine
    * - decision time at 1 mV overdrive
      -
-     - @DEC@ ns (ss_cold)
+     - 84.6 ns (ss_cold)
      - extracted comparator
    * - comparator noise, estimate from .noise
-     - @CN_TT@ uV rms
-     - @CN_WORST@
+     - 271 uV rms
+     - 304 uV (ff_hot)
      - extracted comparator
 
 Ports
@@ -164,12 +164,12 @@ taken on the 21st and the first done pulses on the 31st. No done pulse comes bef
 
 The model bench runs the search 30,000 times at each corner with that corner's comparator noise and
 trim step, over offsets drawn with a sigma of 5 mV. None of them left more than 1.5 mV (the largest
-@MODELRES@), so bits 5 to 2 keep one comparison each.
+1.22 mV at tt, 1.12 mV at ss_cold, 1.31 mV at ff_hot), so bits 5 to 2 keep one comparison each.
 
 Results
 -------
 
-Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 03:32 UTC. The whole-converter rows run the
+Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 03:34 UTC. The whole-converter rows run the
 extracted comparator with the schematic switches, arrays and bias; the other comparator rows run the
 extracted comparator alone, with a plain capacitor for each array. Mismatch figures come from 30
 fixed-seed samples at each corner.
@@ -183,7 +183,91 @@ fixed-seed samples at each corner.
      - tt
      - ss_cold
      - ff_hot
-@RESULT_ROWS@
+   * - code error, eight DC levels, nominal
+     - 2 LSB
+     - 0.24
+     - 0.98
+     - 0.18
+   * - code error, 3 mismatch samples, largest
+     - 2 LSB
+     - 0.78 (3)
+     - 
+     - 
+   * - full scale
+     - +-0.8 V
+     - 0.7500 V
+     - 0.7523 V
+     - 0.7470 V
+   * - analog power at 50 kS/s (uW)
+     - 3 at tt
+     - 1.69
+     - 1.42
+     - 2.14
+   * - offset before trim, sigma (mV)
+     - 5
+     - 1.53
+     - 1.49
+     - 1.65
+   * - trim span up, smallest (mV)
+     - 20
+     - 28.8 (30)
+     - 27.2 (30)
+     - 30.8 (30)
+   * - trim span down, smallest (mV)
+     - 20
+     - 29.8 (30)
+     - 28.6 (30)
+     - 31.8 (30)
+   * - residual after calibration, largest (mV)
+     - 1.5
+     - 0.78 (30)
+     - 0.47 (30)
+     - 1.16 (30)
+   * - offset shift 0.45 to 0.05 V, largest (mV)
+     - 0.6 (project)
+     - 0.062 (30)
+     - 0.062 (30)
+     - 0.062 (30)
+   * - decision time at 1 mV (ns)
+     - 400 at ss_cold
+     - 
+     - 84.6 (2)
+     - 
+   * - preamplifier noise, estimate (uV)
+     - 400
+     - 194
+     - 184
+     - 207
+   * - comparator noise, estimate (uV)
+     - 450 (project)
+     - 271 (2)
+     - 240 (2)
+     - 304 (2)
+   * - hold droop over 16 us (mV)
+     - 0.4 (project)
+     - 0.009
+     - 0.042
+     - 0.024
+   * - array gain C/(C+Cp)
+     - 0.9 (project)
+     - 0.939
+     - 0.942
+     - 0.935
+   * - decisions lost in latch reset
+     - 0 (project)
+     - 0
+     - 0
+     - 0
+   * - model SNDR (dB)
+     - 57 (stretch 59)
+     - 58.90
+     - 59.11
+     - 58.79
+   * - model against transistors (LSB)
+     - 1
+     - 1
+     - 1
+     - 0
 
 - The code error is taken against the line through code centres, 511.5 + g v, with only the gain g
   fitted from the two end levels, so offset counts.
@@ -200,7 +284,7 @@ fixed-seed samples at each corner.
   holds no capacitor mismatch.
 
 The logic's figures come from the same run: the self-checking testbench around the model made
-@CHECKS@ checks with no failure, the Icarus reset test found no unknown output, and the stock OpenROAD
+1001 checks with no failure, the Icarus reset test found no unknown output, and the stock OpenROAD
 flow on sg13g2_stdcell routed the engine with no violation, a worst setup slack of 97.6 ns and a worst
 hold slack of 0.094 ns over the slow and fast corners with a 5% derate read back from the timer.
 
@@ -220,7 +304,7 @@ Figures
 .. figure:: plots/offsets_tt.png
 
    Offset before trim and residual after calibration of the extracted comparator, 30 samples at tt
-   (clean-clone CI run of 2026-12-26 started at 03:32 UTC; python3 -m rotsar.plots).
+   (clean-clone CI run of 2026-12-26 started at 03:34 UTC; python3 -m rotsar.plots).
 
 .. figure:: ../layout/rotsar_comparator.png
 
@@ -231,17 +315,17 @@ Power and figure of merit
 -------------------------
 
 The analog power at 50 kS/s, from avdd and vref with the bias current and the reference charge, is
-@P_TT@ uW at tt, @P_SS@ uW at ss_cold and @P_FF@ uW at ff_hot (transistors). With the clock stopped and
-reset held it is @IDLE@ uW, the bias and leakage.
+1.69 uW at tt, 1.42 uW at ss_cold and 2.14 uW at ff_hot (transistors). With the clock stopped and
+reset held it is 0.24 uW, the bias and leakage.
 
 The logic's power at 600 kHz is an estimate from OpenSTA's report_power on the routed engine at the typical
 Liberty corner, with cmp and valid toggling half as often as the clock. It reads 3.75 uW, of which about
-2.5 uW is the clock reaching the 60 flip-flops and their tree. The converter's headline of under 3 uW is
-met by the analog power alone; with the logic the whole macro draws about @P_ALL@ uW at tt. Gating the
-engine's clock is left for a later change.
+2.5 uW is the clock reaching the 60 flip-flops and their tree. The analog power alone meets the headline
+of under 3 uW, and with the logic the whole macro draws about 5.4 uW at tt. Gating the engine's clock is
+left for a later change.
 
-The Walden figure of merit, P / (2^ENOB fs), with the model's SNDR at tt (@SNDR_TT@ dB, ENOB @ENOB_TT@)
-and the analog power at tt, is @FOM@ fJ per conversion step, and @FOM_ALL@ fJ with the logic's estimate.
+The Walden figure of merit, P / (2^ENOB fs), with the model's SNDR at tt (58.90 dB, ENOB 9.49)
+and the analog power at tt, is 47 fJ per conversion step, and 151 fJ with the logic's estimate.
 
 Limits of this release
 ----------------------
@@ -249,8 +333,9 @@ Limits of this release
 Everything that is not met is listed in signoff/pending, with the attempts at each in doc/attempts/.
 
 - The full scale is +-0.750 V at tt, not the specification's +-0.8 V, because of the top-plate parasitic.
-- The residual offset after calibration is inside the specification's 1.5 mV but reaches @RES_WORST_MV@ mV
-  against the plan's 0.9 mV, where mismatch widens the trim step at the 31/32 carry.
+- The residual offset after calibration is inside the specification's 1.5 mV but reaches 1.16 mV at
+  ff_hot against the plan's 0.9 mV. In an earlier run its largest, 1.34 mV, came from a trim step widened
+  by mismatch at the 31/32 carry.
 - At ss_cold the latch can settle undecided when its input lies within 62.5 uV of its threshold, and then
   keeps the previous decision.
 - The input pair has less headroom than planned at 0.05 V common mode at the sf crossing, where the gain

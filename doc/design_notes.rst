@@ -292,10 +292,10 @@ output, the noise from the comparator_noise deck and the decision time from the 
   full scale but were not binary: with the preamplifier on, the input pair's capacitance changes as one
   plate falls past the other, and group 7 came out 0.4 LSB heavier than twice group 6. As fixed weights
   that error landed on every code, and the model's SNDR fell from 59.1 to 56.5 dB at tt and 55.5 dB at
-  ff_hot (clean-clone CI run of 2026-12-26). The model now takes the ratios of the steps from the idle
+  ff_hot (clean-clone CI run of 2026-12-26 started at 01:51 UTC). The model now takes the ratios of the steps from the idle
   arrays and their sum for each side from the two conversions (a factor of 0.9979 at tt). Its codes
-  then differ from the transistors' by at most 1 LSB at tt, and the noiseless SNDR is 60.3 dB (scratch
-  runs on the CI run's netlist).
+  then differ from the transistors' by 1, 1 and 0 LSB at tt, ss_cold and ff_hot (signoff sim agreement,
+  2026-12-26), and its noiseless SNDR at tt is 60.3 dB (scratch run on the CI run's netlist).
 - The same runs show two effects that the model leaves out. The plate at the high input is held about
   2 mV low, the other within 0.1 mV, because the preamplifier turns on with the sampling edge. The plate
   that loses a decision then falls by 0.4 to 1.8 mV in the next cycle while the other plate switches,
@@ -303,7 +303,7 @@ output, the noise from the comparator_noise deck and the decision time from the 
   and a kick taken from a held conversion at -0.1 V read zero, because the fall needs the other plate to
   switch. Both are left out, and the held plates are taken as the inputs.
 - The model's threshold search at the bottom trim code stopped at ss_cold with a too small timestep at
-  node ibias, with 8 trials of 0.25 mV (clean-clone CI run of 2026-12-26) and again with offset_bench's
+  node ibias, with 8 trials of 0.25 mV (clean-clone CI run of 2026-12-26 started at 01:51 UTC) and again with offset_bench's
   6 trials of 1 mV, each time at the trial within 0.5 mV of the threshold, where the nominal latch
   regenerates slowly. The latch's offset is the same at every code, so the model now takes the trim step
   from the enabled preamplifier's DC output at codes 0 and 63 over its DC gain at code 32 (0.895 mV per
@@ -326,12 +326,14 @@ output, the noise from the comparator_noise deck and the decision time from the 
   noise estimate rose only from 269 to 312 uV, because the outputs' own wiring still limits the bandwidth
   and the latch's share stays, and the model's SNDR read 58.67 dB, inside its row. The planted fault is now
   the diode loads left at the minimum length of 0.13 um: the gain falls from 1.42 to 0.70, the noise rises
-  to 519 uV and the SNDR to 56.85 dB at tt (signoff sim model on a patched copy, 2026-12-26).
+  to 516 uV at tt and 593 uV at ff_hot, and the SNDR falls to 56.72 and 56.23 dB (signoff sim model on a
+  patched copy of the present drawing, 2026-12-26).
 - The model ran the start-up search 30,000 times at each corner over offsets drawn with a sigma of 5 mV.
-  None left more than 1.5 mV, and the worst residual was 1.22 mV at tt, 1.23 mV at ss_cold and 1.42 mV at
-  ff_hot (signoff sim model, 2026-12-26). That is below one in 3,000, so bits 5 to 2 keep one comparison
-  each and the sequence stays at 18 cycles. The copy with the short loads left 109 of 30,000 searches above
-  1.5 mV, so a comparator with twice the noise would need votes on those bits.
+  None left more than 1.5 mV, and the worst residual was 1.22 mV at tt, 1.12 mV at ss_cold and 1.31 mV at
+  ff_hot (signoff sim model on the present drawing, 2026-12-26). That is below one in 3,000, so bits 5 to 2
+  keep one comparison each and the sequence stays at 18 cycles. The copy with the short loads left 95 and
+  239 of 30,000 searches above 1.5 mV at tt and ff_hot, so a comparator with twice the noise would need
+  votes on those bits.
 
 Budgets not met
 ---------------

@@ -503,8 +503,7 @@ def main():
     print(f"decision_time_ns = {values['decision_time']:.2f}")
     print(f"sine_amplitude_v = {amplitude:.4f}")
     print(f"early_decisions = {early:g}")
-    # The comparator's noise in the model is the estimate from .noise; ngspice has no periodic noise
-    # analysis.
+    print("model SNDR at -1 dBFS, with the comparator's noise estimated from .noise and kT/C noise")
     print(f"sndr_db = {sndr_value:.3f}")
     print(f"searches = {SEARCHES}")
     print(f"searches_above_1p5_mv = {above:g}")

@@ -49,10 +49,11 @@ def linearity(result, path, title):
     plotting.close(figure)
 
 
-def offsets(table, corner, path, title):
-    """Histograms of the offset before trim and the residual after calibration at one corner."""
-    before = offset_stats.read_values(table, row="offset_before_trim", corner=corner)
-    after = offset_stats.read_values(table, row="offset_after_calibration", corner=corner)
+def offsets(before, after, path, title):
+    """Histograms of the offsets before trim and the residuals after calibration of one set of samples,
+    each a file of one value in mV a line."""
+    before = offset_stats.read_values(before)
+    after = offset_stats.read_values(after)
     plotting = pyplot()
     figure, axes = plotting.subplots(figsize=(7, 3.5))
     edges = np.arange(-6, 6.01, 0.25)
@@ -70,13 +71,13 @@ def offsets(table, corner, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rotsar.plots")
-    parser.add_argument("table", help="signoff's spec/values.csv")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("before", help="offsets before trim, one value in mV a line")
+    parser.add_argument("after", help="residual offsets after calibration, one value in mV a line")
     parser.add_argument("--title", required=True)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        offsets(arguments.table, arguments.corner, arguments.out, arguments.title)
+        offsets(arguments.before, arguments.after, arguments.out, arguments.title)
     except (ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

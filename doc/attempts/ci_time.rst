@@ -26,6 +26,10 @@ aim cannot be met without making each sample cheaper.
    * - model, agreement and logic benches added
      - the model bench runs the decision deck without its shortest-delay search (about a third of its
        time), and the longest benches are listed first so they start first
-     - 4219 s (clean-clone CI run of 2026-12-26 started at 01:51 UTC, before the reordering)
+     - 4219 s (clean-clone CI run of 2026-12-26 started at 01:51 UTC, before the reordering), 4345 s
+       (the run started at 03:34 UTC, after it)
+
+signoff did not start the agreement runs before the mismatch samples after the reordering, so the order
+of the benches in the configuration does not set the order of the runs.
 
 The CPU time of each bench is in doc/design_notes.rst (Run times).

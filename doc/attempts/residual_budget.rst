@@ -24,3 +24,7 @@ The plan's budget for the residual offset after calibration is 0.9 mV; the speci
 The 1.34 mV comes from a trim step of 1.9 mV from code 31 to 32 in that sample (doc/calibration_runs.rst).
 Units of 0.4/8 um, or thermometer segments for the upper bits, would narrow the carry step. Neither has
 been tried.
+
+On the drawing with the latch rows mirrored the largest residual is 0.78 mV at tt, 0.47 mV at ss_cold and
+1.16 mV at ff_hot (clean-clone CI run of 2026-12-26 started at 03:34 UTC). The ff_hot sample was not
+analysed.

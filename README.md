@@ -21,66 +21,69 @@ cancelled before the first sample.
 The comparator (preamplifier, trim DAC and latch) is drawn, 287 transistors in 24189 um2, and every bench
 that holds it simulates the netlist that Magic extracts from the drawing (doc/layout.rst). The rest of the
 converter (sampling switches, arrays, bias mirror) is schematic, transistor level with junction areas and
-estimated wire loads, which is why signoff marks each row as met on the schematic. The model is not built.
+estimated wire loads, which is why signoff marks each row as met on the schematic. The real-number model
+(rtl/rotsar_model.sv) takes its parameters from block runs of the same corner, and the SAR engine goes
+through the stock OpenROAD flow. The datasheet, doc/datasheet.rst, gives every figure with its source.
 
-The figures below come from the clean-clone CI run of 2026-12-25 started at 22:05 UTC (`HOME=$(mktemp -d)
-bash .ci/run`, 8 cores, 3823 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml SIGNOFF OPEN
-with only the rows that are not built yet open). The run before it, from 21:10 UTC, gave the same figures in
-4572 s. Sample counts are in brackets.
+The figures below come from the clean-clone CI run of 2026-12-26 started at 03:34 UTC (`HOME=$(mktemp -d)
+bash .ci/run`, 8 cores, 4345 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
+SIGNOFF PASS). Sample counts are in brackets.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code error after the endpoint gain fit, nominal | 2 LSB | 0.78 | 0.30 | 0.18 |
+| code error after the endpoint gain fit, nominal | 2 LSB | 0.24 | 0.98 | 0.18 |
 | code error, 3 mismatch samples, largest | 2 LSB | 0.78 (3) |  |  |
-| analog power at 50 kS/s | 3 uW at tt (stretch 2) | 1.67 | 1.40 | 2.12 |
-| full scale fitted by the conversion bench | +-0.8 V | 0.750 | 0.753 | 0.747 |
-| offset before trim, sigma | 5 mV | 1.55 (30) | 1.48 (30) | 1.64 (30) |
-| trim span up, smallest | 20 mV | 28.4 (30) | 27.7 (30) | 30.9 (30) |
-| trim span down, smallest | 20 mV | 29.4 (30) | 27.6 (30) | 31.8 (30) |
-| residual offset after calibration, largest | 1.5 mV | 1.34 (30) | 0.78 (30) | 0.59 (30) |
-| offset shift 0.45 V to 0.05 V, largest | 0.6 mV | 0.062 (30) | 0.125 (30) | 0.062 (30) |
-| decision time at 1 mV overdrive, slower sign | 400 ns at ss_cold (target 100) |  | 85.7 |  |
-| preamplifier noise, estimate | 400 uV | 194 | 184 | 208 |
-| comparator noise, preamplifier and latch, estimate | 450 uV (stretch 310) | 272 | 241 | 307 |
+| analog power at 50 kS/s | 3 uW at tt (stretch 2) | 1.69 | 1.42 | 2.14 |
+| full scale fitted by the conversion bench | +-0.8 V | 0.750 | 0.752 | 0.747 |
+| offset before trim, sigma | 5 mV | 1.53 (30) | 1.49 (30) | 1.65 (30) |
+| trim span up, smallest | 20 mV | 28.8 (30) | 27.2 (30) | 30.8 (30) |
+| trim span down, smallest | 20 mV | 29.8 (30) | 28.6 (30) | 31.8 (30) |
+| residual offset after calibration, largest | 1.5 mV | 0.78 (30) | 0.47 (30) | 1.16 (30) |
+| offset shift 0.45 V to 0.05 V, largest | 0.6 mV | 0.062 (30) | 0.062 (30) | 0.062 (30) |
+| decision time at 1 mV overdrive, slower sign | 400 ns at ss_cold (target 100) |  | 84.6 (2) |  |
+| preamplifier noise, estimate | 400 uV | 194 | 184 | 207 |
+| comparator noise, preamplifier and latch, estimate | 450 uV (stretch 310) | 271 (2) | 240 (2) | 304 (2) |
 | decisions lost in latch reset, 1 mV either side of the threshold, four clocks | 0 | 0 | 0 | 0 |
 | differential hold droop over 16 us | 0.4 mV | 0.009 | 0.042 | 0.024 |
 | array gain C/(C+Cp), smaller of bits p8 and n3 | 0.9 | 0.939 | 0.942 | 0.935 |
 | idle power, clock stopped and reset held | 0.3 uW at tt | 0.24 |  |  |
+| model SNDR at -1 dBFS, noise from .noise estimates | 57 dB (stretch 59) | 58.90 | 59.11 | 58.79 |
+| model search: searches of 30,000 above 1.5 mV | 1 in 3,000 | 0 (worst 1.22 mV) | 0 (worst 1.12 mV) | 0 (worst 1.31 mV) |
+| model against transistors, largest code difference | 1 LSB | 1 | 1 | 0 |
+logic_bench 0.0
+logic_bench_checks 1001.0
+logic_reset 0.0
+logic_reset_levels 0.0
+logic_route 0.0
+logic_setup_slack 97.6325
+logic_hold_slack 0.0939
+logic_derate 5.0
 
-- Whole-converter rows run the extracted comparator with the schematic switches, arrays and bias; every
-  other row runs the extracted comparator alone, with a plain capacitor for each array.
+The logic's rows, from the same run: the self-checking testbench around the model made 1001 checks with
+no failure, the Icarus reset test found no unknown output and no wrong reset level, and the stock flow
+routed the engine with no violation and a worst setup and hold slack of 97.6 and 0.094 ns over the slow
+and fast corners with a 5% derate read back from the timer. It puts the logic's power at 3.75 uW at
+600 kHz, an estimate from OpenSTA at the typical corner.
+
 - The code error is taken against the line through code centres, 511.5 + g v, with the 511/512 transition
   at zero and only the gain g fitted from the two end levels, so offset counts.
 - The full scale is 0.8 V x C/(C+Cp), where Cp is the top-plate parasitic with the comparator's input.
-  sample_hold measures C/(C+Cp) as the array gain, 0.939 at tt, which bounds the full scale at +-0.751 V;
-  the conversion bench fits +-0.750 V. The specification's +-0.8 V is not reached (signoff/pending,
-  full_scale).
+  The specification's +-0.8 V is not reached (signoff/pending, full_scale).
 - The decision time is counted from the start of the comparison, after a full-scale decision of the other
   sign, until the preamplifier's output has reached 90% of its settled value, plus the latch's own time to
-  valid, the slower of 1 mV above and below the threshold. The design target is 100 ns at ss_cold.
+  valid, the slower of 1 mV above and below the threshold.
 - The residual offset is the larger of the thresholds at 0.45 V and 0.05 V input common mode after the
-  start-up search, found to 62.5 uV. An offset shift of 0 means less than one search step. The largest,
-  1.34 mV at tt sample 2, comes from a trim step of 1.9 mV from code 31 to 32 in that sample
-  (doc/calibration_runs.rst).
-- The noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
-- The hand prediction of the offset sigma before trim, with mismatch coefficients fitted from the project's own runs,
-  is 2.15 mV at tt and ss_cold and 2.14 mV at ff_hot (input pair 0.56 mV, loads 0.97 mV, trim DAC 0.17 mV
-  and the latch 1.83 mV referred through a gain of 1.42), against the measured 1.55, 1.48 and 1.64 mV. A 30-sample
-  split at tt on the comparator's schematic gave 1.54 mV with mismatch in every device and 1.46 mV with
-  mismatch in the latch alone: the latch's cross-coupled pairs move the threshold less than the hand sum
-  assumes (doc/mismatch.rst).
-- latch_hold steps the input 1 mV either side of the threshold that its deck searches first: the layout
-  leaves the nominal comparator a threshold of -0.72, -0.47 and -1.09 mV at code 31 with half (tt, ss_cold,
-  ff_hot), which the start-up search cancels.
-- Outside CI, make crossings ran on this drawing (doc/crossings.rst): every printed figure met its row at
-  all eight crossings, the slowest decision 104.1 ns at ss_hot and the highest noise estimate 303.1 uV at
-  sf_hot, but at ff_hot_wcs the decision 1 mV above the threshold found the preamplifier settled the wrong
-  way, because the latch's wiring puts the nominal threshold at -1.53 mV there (signoff/pending,
-  latch_offset). The mismatch fit and split, the neighbour thresholds (but for samples 1 and 2 at tt) and
-  the short-fault run were made on the first drawing of the comparator and have not been repeated on this
-  one.
+  start-up search, found to 62.5 uV. An offset shift of 0 means less than one search step.
+- The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and so is
+  the model's SNDR, which uses them.
+- The hand prediction of the offset sigma before trim, with mismatch coefficients fitted from the project's
+  own runs, is 2.15 mV at tt (doc/mismatch.rst). The mismatch fit and split, the neighbour thresholds and
+  the short-fault run were made on the first drawing of the comparator, and make crossings ran on the
+  drawing before the latch rows were mirrored (doc/crossings.rst); they have not been repeated since,
+  except the decision deck at ff_hot_wcs.
 
-Every figure not met and every part not built yet is in signoff/pending.
+Every figure not met and every part not built yet is in signoff/pending, with the attempts at each in
+doc/attempts/.
 
 ## Using it
 

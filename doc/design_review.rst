@@ -40,7 +40,7 @@ written, and the plan or the design now carries its fix. No limit was eased.
      - one half unit on during the search only, so the search rounds
      - calibration at every CI corner; the logic bench's cases search_below_level_up and
        search_below_level_down, with the offset just below a trim level (logic_bench, clean-clone CI run of
-       2026-12-26)
+       2026-12-26 started at 03:34 UTC)
    * - R5
      - A thin-oxide sampling switch and the input short leak up to several mV during the hold at ff_hot.
      - eats the conversion margin
@@ -131,7 +131,7 @@ rows claimed. A later reading of the revised plan added R17 to R21.
      - search behind the sampling switches, the short and the array capacitance with 0.7 V of differential
        input held, its sign alternating between samples
      - calibration bench; the model bench runs the start-up search 30,000 times at each CI corner with that
-       corner's comparator noise (clean-clone CI run of 2026-12-26), and the logic bench has a noisy search
+       corner's comparator noise (clean-clone CI run of 2026-12-26 started at 03:34 UTC), and the logic bench has a noisy search
        with a fixed seed
    * - R13
      - The residual was taken with the latch clock and enables from ideal sources and a 48 ns off-time, not as
@@ -152,7 +152,7 @@ rows claimed. A later reading of the revised plan added R17 to R21.
      - idle figure of the wrong state
      - a reset edge at power-up, and the run checks that sample and latch_clk sit at their reset levels
      - idle_power bench; the Icarus reset test logic_reset drives rst_n from 1 to 0 with the clock running
-       and cmp and valid unknown (clean-clone CI run of 2026-12-26)
+       and cmp and valid unknown (clean-clone CI run of 2026-12-26 started at 03:34 UTC)
    * - R16
      - Only the preamplifier's noise was measured, at 0.45 V, while the latch adds its integration noise and
        the LSBs are decided near 0.05 V.
@@ -183,7 +183,7 @@ rows claimed. A later reading of the revised plan added R17 to R21.
        length.
      - calibration fix never triggers
      - trigger at 1 search in 3,000, sequence length defined once
-     - the model bench's 30,000 searches a corner, none above 1.5 mV (clean-clone CI run of 2026-12-26), so
+     - the model bench's 30,000 searches a corner, none above 1.5 mV (clean-clone CI run of 2026-12-26 started at 03:34 UTC), so
        the votes were not extended and the sequence stays at 18 cycles
    * - R21
      - Against 512 + g v a perfect converter reads 0.8 to 0.9 LSB, and with a gain of 0.95 the quarter-scale

@@ -308,6 +308,22 @@ output, the noise from the comparator_noise deck and the decision time from the 
   regenerates slowly. The latch's offset is the same at every code, so the model now takes the trim step
   from the enabled preamplifier's DC output at codes 0 and 63 over its DC gain at code 32 (0.895 mV per
   code at ss_cold), and the thresholds only at the mid code.
+- In the clean-clone CI run of 2026-12-26 started at 01:51 UTC, comparator_offset sample 6 at ss_cold gave
+  no value: ngspice stopped with a too small timestep at node ibias 8 ns after the latch clock fell, in a
+  trial of the bottom code's search. Run alone, the top code's search stopped on its first trial, 2.5 mV from the
+  threshold, so it is not the latch's slow regeneration but the solver. A shunt of 1e-15 S on every node of
+  the threshold deck (.options rshunt=1e15, the conductance of the project's gmin) removes it: that sample
+  then gives all 19 trials and the same thresholds to the last step (signoff sim comparator_offset
+  --corner ss_cold --samples 6, 2026-12-26), and the next CI run had no stall in 180 samples. A rerun of
+  each search in a process of its own was tried first and dropped, because the lone search stalled too.
+- Each new bench was shown once to miss on a broken circuit: model_sndr on the loads at minimum length
+  (fault load_length_short, caught in the CI run started at 03:34 UTC), logic_bench on a majority of 2 of 5
+  (fault majority_two_of_five, same run) and on eleven other engine bugs in scratch copies, logic_reset
+  on a code register left out of the reset (tests/test_logic_reset.py), and model_agreement at 2 LSB when
+  the model's steps came from the idle arrays (above). logic_flow was not run on a broken engine. Its
+  read-back is tested on report excerpts, where a routing violation, a negative slack, a missing corner or
+  a garbled report fails (tests/test_logic_flow.py).
+
 - Icarus 13 takes no string as a case expression, no unpacked array as a task or function port and no
   associative array, so the model reads its parameter file through an if chain and marks each name in a
   bit vector.

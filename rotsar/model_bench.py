@@ -97,8 +97,9 @@ def pwl(points, level="0"):
     return "pwl(" + " ".join(values) + ")"
 
 
-def converter_supplies():
-    """The analog part's cells and its supplies, ramped up from zero in 100 ns."""
+def converter_front(level):
+    """The analog part's cells, its supplies ramped up from zero in 100 ns, and the differential input
+    level, a PWL source, about the common mode through 1 kOhm on each side."""
     return [f".include {threshold.stdcells()}",
             f".include {ROOT}/cells/rotsar_analog.spice",
             "",
@@ -107,6 +108,13 @@ def converter_supplies():
             "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
             "vvref vref 0 pwl(0 0 100n {vref})",
             "iref ibias 0 pwl(0 0 100n 200n)",
+            "",
+            "* INPUT",
+            f"vlevel level 0 {level}",
+            "bsource_p source_p 0 v={vcm}+v(level)/2",
+            "bsource_n source_n 0 v={vcm}-v(level)/2",
+            "rsource_p source_p vip 1k",
+            "rsource_n source_n vin 1k",
             ""]
 
 
@@ -142,14 +150,7 @@ def conversion_deck():
         for cycle in range(10):
             clock += [(start + (cycle + 0.5) * PERIOD, "0"), (start + (cycle + 1) * PERIOD, high)]
 
-    lines = [*converter_supplies(),
-             "* INPUT",
-             f"vlevel level 0 {pwl([(first + 10.5 * PERIOD, '-0.72')], '0.72')}",
-             "bsource_p source_p 0 v={vcm}+v(level)/2",
-             "bsource_n source_n 0 v={vcm}-v(level)/2",
-             "rsource_p source_p vip 1k",
-             "rsource_n source_n vin 1k",
-             "",
+    lines = [*converter_front(pwl([(first + 10.5 * PERIOD, '-0.72')], '0.72')),
              "* CONTROLS",
              "* Every line through an sg13g2_buf_1 on dvdd, and pre_en = comparing and not valid through a NOR,",
              "* as the engine drives them.",
@@ -191,14 +192,7 @@ def idle_deck():
     stop = open_n + 10 * spacing
     switch_times = {side: {bit: start + (9 - bit) * spacing for bit in BITS}
                     for side, start in (("p", open_p), ("n", open_n))}
-    lines = [*converter_supplies(),
-             "* INPUT",
-             f"vlevel level 0 pwl(0 0.72 {back_p + 0.1e-6:.6e} 0.72 {back_p + 0.11e-6:.6e} -0.72)",
-             "bsource_p source_p 0 v={vcm}+v(level)/2",
-             "bsource_n source_n 0 v={vcm}-v(level)/2",
-             "rsource_p source_p vip 1k",
-             "rsource_n source_n vin 1k",
-             "",
+    lines = [*converter_front(f"pwl(0 0.72 {back_p + 0.1e-6:.6e} 0.72 {back_p + 0.11e-6:.6e} -0.72)"),
              "* CONTROLS",
              "* Every line through an sg13g2_buf_1 on dvdd. The comparator idles with its latch in reset.",
              f"vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {{vdd}} {open_p:.6e} {{vdd}} {open_p + 2e-9:.6e} 0 "

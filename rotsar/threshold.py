@@ -1,6 +1,5 @@
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,6 @@ STEPS = 11
 PRESET = 0.1
 HALF_PERIOD = 0.5 / 600e3
 COMMON_TOLERANCE = 2e-3
-STALL = "timestep too small"
 TRIAL = re.compile(r"^trial search=(\S+) diff=(\S+) preset=(\S+) preset_cmp=(\S+) cmp=(\S+) "
                    r"valid=(\S+) reset_valid=(\S+) supply=(\S+) common=(\S+)\s*$", re.M)
 
@@ -235,27 +233,14 @@ def thresholds(searches, name="threshold", steps=STEPS, span=RANGE, drive="conve
     """Thresholds in mV (the differential input vip - vin at which cmp turns to 1), one per search,
     each searched over +-span volts in steps trials."""
     searches = list(searches)
-    try:
-        runs = [(spice.run(deck(searches, steps, span, drive), name), list(range(len(searches))))]
-    except spice.SimulationError as error:
-        if STALL not in str(error).lower() or len(searches) == 1:
-            raise
-        # ngspice can stall on a trial in which the latch regenerates slowly, after earlier trials in
-        # the same process, and run that trial in a fresh one. Each search then runs in a process of its
-        # own, which parses the same netlist and so draws the same mismatch sample.
-        print(f"{name}: {error}; each search again in a run of its own", file=sys.stderr)
-        runs = [(spice.run(deck([search], steps, span, drive), f"{name}_{index}"), [index])
-                for index, search in enumerate(searches)]
-
+    trials = trial_lines(spice.run(deck(searches, steps, span, drive), name))
     found = []
-    for log, indices in runs:
-        trials = trial_lines(log)
-        for position, index in enumerate(indices):
-            own = [trial for trial in trials if trial.search == position]
-            expected = searches[index].steps or steps
-            if len(own) != expected:
-                raise MeasurementError(f"search {index} printed {len(own)} trials, not {expected}")
-            found.append(1e3 * threshold_from_trials(own, searches[index].common_mode))
+    for index in range(len(searches)):
+        own = [trial for trial in trials if trial.search == index]
+        expected = searches[index].steps or steps
+        if len(own) != expected:
+            raise MeasurementError(f"search {index} printed {len(own)} trials, not {expected}")
+        found.append(1e3 * threshold_from_trials(own, searches[index].common_mode))
     return found
 
 

@@ -216,34 +216,3 @@ def test_undecided_trial_still_needs_a_preset_of_the_right_sign():
     with pytest.raises(MeasurementError, match="preset"):
         threshold.threshold_from_trials(trials)
 
-
-def test_a_stalled_run_is_run_again_search_by_search(monkeypatch, capsys):
-    searches = [Search(32), Search(63), Search(0)]
-    answers = [1.5e-3, -28e-3, 30e-3]
-    names = []
-
-    def fake(body, name):
-        names.append(name)
-        if name == "offset":
-            raise spice.SimulationError("offset.sp: Timestep too small")
-        index = int(name.split("_")[-1])
-        return "\n".join(line(item) for item in search(answers[index]))
-
-    monkeypatch.setattr(spice, "run", fake)
-    monkeypatch.setattr(threshold, "stdcells", lambda: "stdcells.spice")
-    found = threshold.thresholds(searches, name="offset")
-    assert names == ["offset", "offset_0", "offset_1", "offset_2"]
-    assert found == pytest.approx([1.5, -28, 30], abs=0.07)
-    assert "run of its own" in capsys.readouterr().err
-
-
-def test_a_stall_of_a_lone_search_or_another_error_fails(monkeypatch):
-    def fake(body, name):
-        raise spice.SimulationError("offset.sp: Timestep too small" if name == "one" else "offset.sp: error")
-
-    monkeypatch.setattr(spice, "run", fake)
-    monkeypatch.setattr(threshold, "stdcells", lambda: "stdcells.spice")
-    with pytest.raises(spice.SimulationError):
-        threshold.thresholds([Search(32)], name="one")
-    with pytest.raises(spice.SimulationError):
-        threshold.thresholds([Search(32), Search(0)], name="two")

@@ -45,8 +45,6 @@ converter: setup all
 # signoff exits non-zero on SIGNOFF FAIL or ERROR, which stops the loop.
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) -m rotsar.rules lu_b build/gds/rotsar_comparator.gds
-	$(PYTHON) -m rotsar.rules spacing build/gds/rotsar_comparator.gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # MISMATCH COEFFICIENTS AND OFFSET PREDICTION

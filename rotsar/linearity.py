@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rotsar import plots
+from rotsar.extremes import worst
 from rotsar.sndr import BITS, checked_codes, read_codes
 
 INPUTS = ("sine", "ramp")
@@ -22,14 +24,6 @@ class Linearity:
     inl_min: float
     dnl_worst: float
     inl_worst: float
-
-
-def worst(values):
-    """The value of largest magnitude with its sign, the first one on a tie."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError("no values to pick the worst from")
-    return float(values[np.argmax(np.abs(values))])
 
 
 def transitions(hits, input):
@@ -91,7 +85,6 @@ def main(argv=None):
         result = dnl_inl(read_codes(arguments.file, arguments.bits), arguments.bits, arguments.input,
                          arguments.min_hits)
         if arguments.plot:
-            from rotsar import plots
             plots.linearity(result, arguments.plot, f"code density of {len(read_codes(arguments.file))} codes")
     except (ValueError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)

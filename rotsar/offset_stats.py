@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rotsar.linearity import worst
+from rotsar.extremes import worst
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 UNIT = "mV"

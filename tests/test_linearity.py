@@ -1,10 +1,9 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rotsar import linearity
+from rotsar import extremes, linearity
 
 CASES = Path(__file__).resolve().parent / "cases"
 POINTS = 2 ** 18
@@ -95,7 +94,7 @@ def test_worst_in_both_orders(positive, negative, expected, first, second):
 @pytest.mark.parametrize("values, expected", [([0.6, -0.9], -0.9), ([-0.9, 0.6], -0.9), ([0.9, -0.6], 0.9),
                                               ([-0.6, 0.9], 0.9)])
 def test_worst(values, expected):
-    assert linearity.worst(values) == expected
+    assert extremes.worst(values) == expected
 
 
 # REFUSED RECORDS

@@ -1,6 +1,11 @@
+import ast
+from pathlib import Path
+
 import numpy as np
 
 from rotsar import plots
+
+PACKAGE = Path(__file__).resolve().parents[1] / "rotsar"
 
 
 def write(path, values):
@@ -29,3 +34,30 @@ def test_spectrum_of_a_sine(tmp_path):
     picture = tmp_path / "spectrum.png"
     plots.spectrum(codes, cycles, picture, "test")
     assert picture.read_bytes().startswith(b"\x89PNG")
+
+
+# IMPORTS
+
+def imported_modules(path):
+    """The package's modules that one module imports, at the top or inside a function."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.module == "rotsar":
+            found.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("rotsar."):
+            found.add(node.module.split(".")[1])
+        elif isinstance(node, ast.Import):
+            found.update(alias.name.split(".")[1] for alias in node.names if alias.name.startswith("rotsar."))
+    return found
+
+
+def test_no_import_circle():
+    graph = {path.stem: imported_modules(path) for path in PACKAGE.glob("*.py")}
+    for start in graph:
+        seen, pending = set(), list(graph[start])
+        while pending:
+            module = pending.pop()
+            assert module != start, f"{start} imports itself in a circle"
+            if module not in seen:
+                seen.add(module)
+                pending.extend(graph.get(module, ()))

@@ -76,7 +76,7 @@ neighbours: all
 # Outside test: each block's shortest bench at the crossings of the supply, temperature and process
 # ranges that CI does not run. With the CI corners, comparator_noise gives the gain against common mode
 # at all five process corners.
-CROSSINGS := ss_hot,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
+CROSSINGS := ss_hot,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs,ss_high_hot,ff_high_cold
 crossings: all
 	signoff sim signoff/records/crossings.toml sample_hold latch_hold comparator_noise decision \
 		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log

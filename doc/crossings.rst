@@ -1,31 +1,32 @@
 Crossings
 =========
 
-These runs were made on the present drawing of the comparator (287 transistors) on 2026-12-25. The same
-runs on the first drawing (557 transistors) had met every row at every crossing; they are in this file's
-history.
+These runs were made on the present drawing of the comparator, in which the latch rows are drawn mirrored,
+by make crossings on 2026-12-26, started at 09:26 UTC. The runs on the drawing before the mirroring
+(2026-12-25) and on the first drawing are in this file's history.
 
 CI judges the converter at tt, ss_cold and ff_hot, where the slow and fast corners sit at their own ends
-of the supply and temperature ranges. The crossings are the remaining combinations of those ranges, with
-ss at 70 C, ff at 1.08 V, sf and fs at both temperatures and the passives at the other extreme. The
-shortest bench of each block ran at every crossing on 2026-12-25, outside CI:
+of the supply and temperature ranges. The crossings are other combinations of those ranges: ss at 70 C
+with either supply, ff at 1.08 V and 70 C and at 1.32 V and 0 C, sf and fs at 1.08 V and both
+temperatures, and the two CI extremes with the passives at the other extreme. sf and fs were not run at
+1.32 V. The shortest bench of each block ran at every crossing, outside CI:
 
 .. code-block:: text
 
    signoff sim signoff/records/crossings.toml sample_hold latch_hold comparator_noise decision \
-       --corner ss_hot,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs \
+       --corner ss_hot,ff_low_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs,ss_high_hot,ff_high_cold \
        --samples 0 -j 3 --out build/crossings
 
 This is the command of `make crossings` with three parallel jobs instead of four, because the machine was
-shared with other work. Every comparator bench runs on the netlist that Magic extracts from the drawn
-cell. The bias, the sampling switches, the arrays and the kit's standard cells are simulated from their
+shared with other work. The comparator benches run on the netlist that Magic extracts from the drawn cell,
+except for the latch's noise in comparator_noise, which comes from a schematic copy of the latch front end.
+The bias, the sampling switches, the arrays and the kit's standard cells are simulated from their
 schematics, which is why signoff marks each row as met on the schematic. A signoff sim run is not a
 sign-off. No mismatch samples were drawn. The reference is 0.8 V and the input common mode 0.45 V at
 every corner.
 
-Every printed figure meets its limit at every crossing, and every run finished. At ff_hot_wcs the decision
-deck printed only the decision 1 mV below the threshold (see Decision time); the deck now fails in that case.
-The summary is in build/crossings.log and each run's own log in
+Every printed figure meets its limit at every crossing, and all 40 runs finished without an error. No
+row was missed. The summary is in build/crossings.log and each run's own log in
 build/crossings/spec/<bench>/<corner>/run.log.
 
 Corners
@@ -80,6 +81,16 @@ Corners
      - 1.32 V
      - 70 C
      - wcs
+   * - ss_high_hot
+     - ss
+     - 1.32 V
+     - 70 C
+     - wcs
+   * - ff_high_cold
+     - ff
+     - 1.32 V
+     - 0 C
+     - bcs
 
 Decision time
 -------------
@@ -103,78 +114,96 @@ threshold nor the shortest delay has a limit.
      - Latch (ns)
      - Shortest delay (ns)
    * - ss_hot
-     - -1.031
-     - 0.69
-     - -2.25
-     - 104.1
-     - 90.9
-     - 9.2, 9.0
-     - 56.25
+     - -0.531
+     - 1.43
+     - -1.52
+     - 95.9
+     - 93.8
+     - 9.7, 9.6
+     - 43.25
    * - ff_low_hot
-     - -1.344
-     - 0.22
-     - -2.67
-     - 62.6
-     - 74.3
-     - 5.8, 5.8
-     - 53.00
+     - -0.531
+     - 1.40
+     - -1.50
+     - 67.5
+     - 82.4
+     - 6.1, 6.1
+     - 30.25
    * - sf_cold
-     - -0.969
-     - 0.67
-     - -2.15
-     - 67.9
-     - 74.3
-     - 6.6, 6.4
-     - 49.75
+     - -0.469
+     - 1.37
+     - -1.44
+     - 68.6
+     - 79.1
+     - 7.0, 6.9
+     - 33.50
    * - sf_hot
-     - -1.156
-     - 0.51
-     - -2.44
-     - 77.0
-     - 80.6
-     - 6.9, 6.8
-     - 53.00
-   * - fs_cold
-     - -0.969
-     - 0.65
-     - -2.12
-     - 68.0
-     - 76.5
-     - 6.9, 6.7
-     - 49.75
-   * - fs_hot
-     - -1.156
-     - 0.50
-     - -2.39
-     - 81.3
-     - 81.5
+     - -0.531
+     - 1.43
+     - -1.52
+     - 76.3
+     - 88.4
      - 7.3, 7.2
-     - 56.25
+     - 33.50
+   * - fs_cold
+     - -0.406
+     - 1.43
+     - -1.34
+     - 70.0
+     - 81.6
+     - 7.3, 7.2
+     - 30.25
+   * - fs_hot
+     - -0.531
+     - 1.40
+     - -1.49
+     - 78.8
+     - 86.0
+     - 7.7, 7.6
+     - 33.50
    * - ss_cold_bcs
-     - -0.844
-     - 0.84
-     - -1.99
-     - 78.1
-     - 79.6
-     - 8.8, 8.7
-     - 49.75
+     - -0.406
+     - 1.46
+     - -1.37
+     - 77.0
+     - 83.6
+     - 9.3, 9.2
+     - 33.50
    * - ff_hot_wcs
-     - -1.531
-     - -0.05 (wrong sign)
-     - -2.97
-     - none
-     - 64.7
-     - 4.6
-     - 49.75
+     - -0.594
+     - 1.31
+     - -1.60
+     - 63.7
+     - 70.8
+     - 4.9, 4.9
+     - 23.75
+   * - ss_high_hot
+     - -0.531
+     - 1.44
+     - -1.54
+     - 73.0
+     - 75.1
+     - 6.3, 6.3
+     - 30.25
+   * - ff_high_cold
+     - -0.469
+     - 1.35
+     - -1.43
+     - 55.2
+     - 68.1
+     - 4.1, 4.1
+     - 33.50
 
-The slowest decision is 104.1 ns at ss_hot, 296 ns inside the limit. At ff_hot_wcs the preamplifier settled
-at -0.054 mV 1 mV above the threshold, the wrong sign, so the deck gave no decision time for that sign
-(make crossings printed 15 values and marked the row as met). The latch's wiring put the comparator's
-nominal threshold at -1.53 mV there, so at the threshold the preamplifier's output sat at about -1.5 mV and
-1 mV above it was still below zero (doc/design_notes.rst). The deck now ends with an error in this case.
-With the latch rows drawn mirrored, the decision deck alone at ff_hot_wcs finds a threshold of -0.594 mV,
-the preamplifier settles at +1.31 and -1.60 mV, and the decision takes 63.7 and 70.8 ns (signoff sim
-decision --corner ff_hot_wcs, 2026-12-26). The other crossings were not run again on that drawing.
+The slowest decision is 95.9 ns at ss_hot, 304 ns inside the limit, and the row printed all 20 values
+(55.2 to 95.9 ns). The preamplifier settled with the right sign in every case. At ff_hot_wcs, where the
+drawing before the mirroring left the preamplifier at -0.054 mV 1 mV above the threshold, the threshold
+is now -0.594 mV and both signs are decided. Every figure there is that of the lone decision run at that
+corner on this drawing.
+
+The thresholds lie between -0.41 and -0.59 mV, against -0.84 to -1.53 mV before the mirroring. In this
+run the deck's shortest-delay trials used a 2 ns step limit, where the earlier runs used 0.5 ns, and the
+column reads 23.75 to 43.25 ns against 49.75 to 56.25 ns before. The effect of the step limit and that of
+the drawing on this column were not separated.
 
 Comparator noise
 ----------------
@@ -197,72 +226,88 @@ referred to the comparator input. The integration window was the same at both co
      - Total 0.45 V (uV)
      - Total 0.05 V (uV)
    * - ss_hot
-     - 3.23
-     - 200.8
+     - 3.30
+     - 200.7
      - 202.7
-     - 178.3
-     - 180.9
-     - 268.5
-     - 271.7
+     - 176.7
+     - 179.3
+     - 267.4
+     - 270.6
    * - ff_low_hot
-     - 1.73
+     - 1.78
      - 208.9
      - 212.7
-     - 208.9
-     - 214.1
-     - 295.4
-     - 301.8
+     - 206.1
+     - 211.2
+     - 293.5
+     - 299.8
    * - sf_cold
-     - 2.21
-     - 188.3
+     - 2.26
+     - 188.2
      - 192.2
-     - 169.7
-     - 174.3
-     - 253.5
-     - 259.4
+     - 167.9
+     - 172.4
+     - 252.2
+     - 258.2
    * - sf_hot
-     - 2.17
+     - 2.22
      - 203.2
-     - 216.3
-     - 194.8
-     - 212.4
-     - 281.5
-     - 303.1
+     - 216.2
+     - 192.4
+     - 209.7
+     - 279.8
+     - 301.2
    * - fs_cold
-     - 2.53
-     - 189.8
+     - 2.59
+     - 189.7
      - 190.5
-     - 166.9
-     - 167.8
-     - 252.7
-     - 253.9
+     - 165.4
+     - 166.3
+     - 251.7
+     - 252.8
    * - fs_hot
-     - 2.50
+     - 2.56
      - 206.0
      - 206.5
-     - 192.3
-     - 193.2
-     - 281.9
-     - 282.8
+     - 190.3
+     - 191.1
+     - 280.4
+     - 281.4
    * - ss_cold_bcs
-     - 3.12
+     - 3.19
      - 191.7
      - 192.8
-     - 158.6
-     - 159.8
-     - 248.8
-     - 250.5
+     - 157.1
+     - 158.3
+     - 247.8
+     - 249.5
    * - ff_hot_wcs
-     - 1.24
+     - 1.27
      - 200.1
      - 202.5
-     - 211.9
-     - 215.1
-     - 291.5
-     - 295.5
+     - 209.2
+     - 212.5
+     - 289.5
+     - 293.5
+   * - ss_high_hot
+     - 1.84
+     - 199.1
+     - 200.5
+     - 190.4
+     - 192.3
+     - 275.5
+     - 277.8
+   * - ff_high_cold
+     - 1.11
+     - 192.8
+     - 195.3
+     - 194.6
+     - 197.6
+     - 273.9
+     - 277.8
 
-The highest estimate is 303.1 uV at sf_hot and 0.05 V, 6.9 uV inside the stretch row and 146.9 uV inside
-the main row.
+The highest estimate is 301.2 uV at sf_hot and 0.05 V, 8.8 uV inside the stretch row and 148.8 uV inside
+the main row. The two new crossings at 1.32 V reach 277.8 uV.
 
 Gain against common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,9 +357,17 @@ not part of the crossings.
      - 1.454
      - 1.432
      - 1.52
+   * - ss_high_hot
+     - 1.485
+     - 1.470
+     - 1.00
+   * - ff_high_cold
+     - 1.384
+     - 1.363
+     - 1.52
 
-The pair loses most gain at sf_hot (8.27%) and sf_cold (2.64%); signoff/pending lists the headroom
-(pair_headroom).
+The pair loses most gain at sf_hot (8.27%) and sf_cold (2.64%). At the eight earlier crossings the gains
+are the same as in the run before the mirroring. signoff/pending lists the headroom (pair_headroom).
 
 Latch hold
 ----------
@@ -331,29 +384,38 @@ CI. Each corner gave 4 decisions and no error.
      - Threshold (mV)
      - Errors
    * - ss_hot
-     - -0.469
+     - 0.031
      - 0
    * - ff_low_hot
-     - -0.781
+     - -0.031
      - 0
    * - sf_cold
-     - -0.594
+     - 0.031
      - 0
    * - sf_hot
-     - -0.656
+     - -0.031
      - 0
    * - fs_cold
-     - -0.594
+     - 0.031
      - 0
    * - fs_hot
-     - -0.656
+     - 0.031
      - 0
    * - ss_cold_bcs
-     - -0.531
+     - -0.031
      - 0
    * - ff_hot_wcs
-     - -1.031
+     - -0.031
      - 0
+   * - ss_high_hot
+     - 0.031
+     - 0
+   * - ff_high_cold
+     - -0.031
+     - 0
+
+Every threshold lies in one of the two 0.0625 mV search steps next to zero, where the drawing before the
+mirroring gave -0.47 to -1.03 mV.
 
 Sample and hold
 ---------------
@@ -384,11 +446,11 @@ for at least 0.9. Both are set at tt, ss_cold and ff_hot in CI.
    * - sf_hot
      - 0.027
      - 0.938
-     - 0.43
+     - 0.44
    * - fs_cold
-     - 0.027
+     - 0.026
      - 0.939
-     - 0.08
+     - 0.09
    * - fs_hot
      - 0.003
      - 0.938
@@ -401,6 +463,14 @@ for at least 0.9. Both are set at tt, ss_cold and ff_hot in CI.
      - 0.023
      - 0.942
      - 0.20
+   * - ss_high_hot
+     - 0.035
+     - 0.943
+     - 0.023
+   * - ff_high_cold
+     - 0.017
+     - 0.936
+     - 0.005
 
 Review case R5 asks for the hold droop at ff, 1.08 V, 70 C with bcs capacitors (ff_low_hot). It reads
 0.007 mV there, against 0.4 mV. The largest droop is 0.044 mV at ss_cold_bcs and the smallest array gain
@@ -409,5 +479,6 @@ Review case R5 asks for the hold droop at ff, 1.08 V, 70 C with bcs capacitors (
 Run time
 --------
 
-The run took 37.9 minutes of wall time with three parallel jobs on eight cores, which a CI run was using
-at the same time. A decision run took 9.5 to 10.9 minutes, and every other run 1 to 2 minutes.
+The run took 24.0 minutes of wall time with three parallel jobs on eight cores, which other simulations
+were using at the same time (load average about 10 to 14). A decision run took 3.7 to 4.6 minutes, a
+sample_hold run 68 to 78 s and every other run 41 to 52 s.

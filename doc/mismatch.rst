@@ -1,33 +1,40 @@
 Mismatch
 ========
 
-The offset runs below were made on the comparator's schematic and on its first drawing, before the tail was
-redrawn in 0.4/1 um fingers and the trim DAC in segments. The fit's deck now holds the new tail size
-(benches/mismatch_fit.sp), but the fit has not been run again, and the tail does not enter the prediction.
+The coefficient fit and the hand prediction below were run again on 2026-12-26 with the present cells, in
+which the tail is drawn in 54 fingers of 0.4/1 um and the trim DAC in segments. The offset split is older.
+It was made on 2026-12-25 on the comparator's schematic and on its first drawing, before the tail and the
+trim DAC were redrawn, and has not been repeated.
 
 The comparator's offset before trim comes from mismatch in the preamplifier's input pair and diode loads, in
 the trim DAC units and in the StrongARM latch, whose offset is divided by the preamplifier gain. The hand
-prediction in design_notes.rst gives 2.1 mV at tt with the kit's coefficients, and comparator_offset
-measured 1.40 mV in the first cut's CI run of 2026-12-25. The coefficients below are fitted from the
-comparator's own device sizes, the prediction is redone with them, and the simulated offset is split between
-the latch and the rest of the comparator.
+prediction in design_notes.rst gives 2.1 mV at tt with the kit's coefficients. comparator_offset measured
+1.40 mV in the first cut's CI run of 2026-12-25, and 1.53 mV on the present drawing in the clean-clone CI
+run of 2026-12-26 started at 03:34 UTC. The coefficients below are fitted from the comparator's own device
+sizes, the prediction is redone with them, and the simulated offset is split between the latch and the rest
+of the comparator.
 
 Runs
 ----
 
-Every run below is from 2026-12-25 and outside CI, with at most two ngspice jobs on a shared 8-core machine.
-The comparator runs use the schematic cells.
+Every run below is outside CI, on a shared 8-core machine, and the comparator runs use the schematic cells.
 
 .. code-block:: sh
 
    make mismatch-fit
    python3 -m rotsar.offset_split --corner tt --samples 30 --jobs 2 --out build/offset_split
 
-make mismatch-fit writes build/mismatch_fit/coefficients.txt and build/mismatch_fit/prediction.txt in about
-19 s. The split wrote build/offset_split/split.txt after 69 minutes of wall time (4143 s) for the draw
-checks and 150 threshold searches, with the machine's load average between 7 and 15.
+make mismatch-fit ran on 2026-12-26, started at 09:55 UTC, and wrote build/mismatch_fit/coefficients.txt
+and build/mismatch_fit/prediction.txt in 17 s of wall time. It runs one ngspice process at a time, the fit
+deck and then one operating point for each corner. Neither part reads the drawing. The fit takes only the
+device sizes of benches/mismatch_fit.sp, which the deck generator wrote again unchanged, and the prediction
+simulates the schematic cells, so the mirrored latch rows do not enter these figures.
 
-The first make mismatch-fit stopped in offset_prediction with "no such device or model name
+The split ran on 2026-12-25 with at most two ngspice jobs. It wrote build/offset_split/split.txt after 69
+minutes of wall time (4143 s) for the draw checks and 150 threshold searches, with the machine's load
+average between 7 and 15.
+
+On 2026-12-25 the first make mismatch-fit stopped in offset_prediction with "no such device or model name
 n.xcomparator.xtrim.xunit5.nsg13_lv_pmos". The trim DAC now has one device for each unit (xunit5_0 and so
 on), and the tool still probed one device for each group. The split stopped at the same operating point.
 offset_prediction was then changed to read one unit of each group, and the make target
@@ -54,9 +61,9 @@ offset_prediction reads them.
 ===========================  ======  ==============  =====
 Coefficient                  Fitted  Standard error  Kit
 ===========================  ======  ==============  =====
-A_vt, sg13_lv_pmos (mV um)   3.119   0.064           3.111
+A_vt, sg13_lv_pmos (mV um)   3.117   0.064           3.111
 A_vt, sg13_lv_nmos (mV um)   5.612   0.198           5.515
-A_beta, sg13_lv_pmos (% um)  1.111   0.023           0.467
+A_beta, sg13_lv_pmos (% um)  1.131   0.023           0.467
 A_beta, sg13_lv_nmos (% um)  1.080   0.038           0.707
 ===========================  ======  ==============  =====
 
@@ -72,11 +79,15 @@ trim_unit   sg13_lv_pmos  0.4/4     2.464    3.117         1.245     1.574
 latch_pair  sg13_lv_pmos  8/0.5     1.639    3.278         0.640     1.280
 cross_p     sg13_lv_pmos  2/0.3     4.027    3.119         1.145     0.887
 cross_n     sg13_lv_nmos  2/0.5     5.295    5.295         0.861     0.861
-tail        sg13_lv_pmos  66/4      0.182    2.954         0.079     1.282
+tail        sg13_lv_pmos  21.6/1    0.633    2.942         0.301     1.400
 bias_diode  sg13_lv_pmos  13.2/4    0.419    3.046         0.102     0.741
 ==========  ============  ========  =======  ============  ========  =============
 
-The threshold coefficients agree with the kit's within about one standard error. The beta coefficients are
+Only the tail's row differs from the run of 2026-12-25, which had the first drawing's tail of 66/4 um. The
+tail's own A_beta went from 1.282 to 1.400 % um, which moved the PMOS A_beta from 1.111 to 1.131 % um, and
+the PMOS A_vt moved from 3.119 to 3.117 mV um.
+
+The threshold coefficients agree with the kit's within half a standard error. The beta coefficients are
 1.5 to 2.4 times the kit's, and the PMOS sizes alone range from 0.74 to 1.57 % um, so beta mismatch does not
 follow one area law at these sizes. The kit also draws a width and a length mismatch (4 nm and 2 nm) that is
 not in its beta coefficient and that the fit cannot tell apart from beta.
@@ -91,9 +102,9 @@ cross-coupled pair's, and it is referred to the comparator input through the pre
 =======  =====  ============  ============
 Corner   Gain   gm pair (uS)  gm load (uS)
 =======  =====  ============  ============
-tt       1.421  13.208        9.070
-ss_cold  1.424  14.141        9.706
-ff_hot   1.430  11.875        8.080
+tt       1.420  13.179        9.058
+ss_cold  1.409  13.792        9.570
+ff_hot   1.454  12.318        8.246
 =======  =====  ============  ============
 
 Offset sigma in mV:
@@ -101,21 +112,33 @@ Offset sigma in mV:
 =======  ============  =====  =====  ========  ===============  ===============  =====
 Corner   Coefficients  Pair   Loads  Trim DAC  Latch, at latch  Latch, referred  Total
 =======  ============  =====  =====  ========  ===============  ===============  =====
-tt       kit           0.551  0.951  0.173     2.571            1.809            2.124
-tt       fitted        0.556  0.974  0.174     2.594            1.825            2.149
-ss_cold  kit           0.551  0.950  0.174     2.571            1.805            2.120
-ss_cold  fitted        0.556  0.972  0.175     2.594            1.821            2.145
-ff_hot   kit           0.551  0.944  0.171     2.571            1.797            2.110
-ff_hot   fitted        0.558  0.968  0.173     2.594            1.813            2.136
+tt       kit           0.551  0.952  0.173     2.571            1.811            2.126
+tt       fitted        0.556  0.975  0.174     2.593            1.826            2.150
+ss_cold  kit           0.551  0.961  0.178     2.571            1.825            2.142
+ss_cold  fitted        0.555  0.982  0.179     2.593            1.840            2.166
+ff_hot   kit           0.551  0.929  0.164     2.571            1.768            2.079
+ff_hot   fitted        0.558  0.952  0.166     2.593            1.783            2.104
 =======  ============  =====  =====  ========  ===============  ===============  =====
 
-The fitted coefficients move the total by less than 0.03 mV, so the gap to the measurement does not come
+The fitted coefficients raise the total by 0.024 to 0.025 mV, so the gap to the measurement does not come
 from the coefficients. The gain is 1.42 at tt rather than the 1.45 in design_notes.rst, which leaves the 2.1
-mV unchanged. The prediction is nearly flat over the corners, whereas the CI run measured 1.40, 1.13 and
-2.06 mV at tt, ss_cold and ff_hot. The split was run at tt only and says nothing about that spread.
+mV unchanged. Against the run of 2026-12-25 on the first drawing's cells, the pair's gm changed by
+-0.2%, -2.5% and +3.7% at tt, ss_cold and ff_hot, and the total with the kit's coefficients changed by
+0.002, 0.022 and -0.031 mV.
+
+With the kit's coefficients the prediction spans 2.08 to 2.14 mV over the corners and is lowest at ff_hot.
+On the present drawing comparator_offset measured 1.53, 1.49 and 1.65 mV at tt, ss_cold and ff_hot (30
+samples each, clean-clone CI run of 2026-12-26 started at 03:34 UTC). The prediction is therefore 0.43 to
+0.65 mV above the measurement. It also runs the wrong way over the corners, since the measurement is
+highest at ff_hot, where the prediction is lowest. The split was run at tt only and says nothing about that
+spread.
 
 Offset split
 ------------
+
+The split and the comparisons with the hand prediction in this section and the next come from the runs of
+2026-12-25 on the first drawing, and use that day's prediction (2.12 mV at tt with the kit's coefficients,
+1.81 mV of it from the latch and 1.11 mV from the pair, loads and trim DAC).
 
 offset_split runs the threshold search of comparator_offset at the middle trim code on variants of the
 comparator in which mismatch is switched off in some devices. A device without mismatch is followed by an

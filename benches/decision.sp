@@ -156,7 +156,8 @@ foreach sign 1 -1
   destroy all
 
   * SHORTEST LATCH DELAY
-  * The clock fall is moved after the rise until the decision goes wrong.
+  * The clock fall is moved after the rise until the decision goes wrong. Only the final cmp is read,
+  * so these trials take the threshold trials' 2 ns step limit.
   set short_low = 1e-9
   set short_high = 833e-9
   set step = 0
@@ -167,7 +168,7 @@ foreach sign 1 -1
     let trial_fall_end = trial_fall + 5e-9
     set trial_fall_end = "$&trial_fall_end"
     alter vclock pwl = [ 0 $supply_level $first_fall $supply_level $first_fall_end 0 $start 0 $start_end $supply_level $trial_fall $supply_level $trial_fall_end 0 ]
-    tran 0.5n 2.4u
+    tran 2n 2.4u
     meas tran short_cmp find v(cmp) at=2.4u
     if (short_cmp gt $supply_level / 2) eq ($sign gt 0)
       set short_high = "$&delay"

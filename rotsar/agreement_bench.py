@@ -38,7 +38,7 @@ def model_codes(folder, levels):
 def main():
     try:
         folder = Path(spice.environment("SIGNOFF_DIR"))
-        values = model_bench.parameters()
+        values = model_bench.parameters(noisy=False)
         model_bench.write_parameters(values, folder)
         model_bench.compile_model(folder)
         spice.run(conversion_deck(), "conversion")

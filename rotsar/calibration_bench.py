@@ -11,11 +11,16 @@ PERIOD = 1 / 600e3
 RESET_RELEASE = 2.25 * PERIOD
 CAL_DONE = 20.5 * PERIOD  # cycle 0 starts 3.5 periods in, behind the reset synchroniser
 SEARCH_START = 6.5 * PERIOD  # the short closes at 4.5 periods and the first comparison starts two later
-STOP = 22 * PERIOD
+STOP = CAL_DONE + 0.6 * PERIOD  # the trim lines are read half a period after cal_done
 COMMON_MODES = (0.45, 0.05)
 HELD_INPUT = 0.7
-SEARCH_SPAN = 0.004  # +-4 mV in 7 trials resolves 62.5 uV; a residual beyond it is searched over +-64 mV
-SEARCH_STEPS = 7
+# The residual is searched within +-2 mV in 6 trials and the 0.05 V threshold within +-0.25 mV of it in 3,
+# both on a grid of 62.5 uV. A threshold outside its window is searched again over +-64 mV on the same
+# grid, so the printed figure stays exact.
+SEARCH_SPAN = 0.002
+SEARCH_STEPS = 6
+SHIFT_SPAN = 0.00025
+SHIFT_STEPS = 3
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SIZE = re.compile(r"^\s*(@n\.\S+\[[wl]\])\s*=\s*(\S+)\s*$", re.M)
 
@@ -89,6 +94,8 @@ def deck(supply, differential):
         "",
         ".control",
         "set num_threads=1",
+        "* XSPICE devices make ngspice cut trtol to 1 for the whole circuit; 7 restores its default.",
+        "set xtrtol=7",
         f"save cal_done done half cal_short avdd vip vin {trims}",
         f"tran 20n {STOP:.6e} uic",
         f"meas tran cal_time when v(cal_done)={0.5 * supply:g} rise=1",
@@ -164,12 +171,9 @@ def sizes(log):
     return found
 
 
-def size_check(calibration_log):
+def size_check(calibration_log, threshold_log):
     """Fails unless the threshold deck draws the same mismatch sample as the calibration run."""
-    netlist = threshold.deck([]).split(".control")[0]
-    log = spice.run("\n".join([netlist, ".control", "set num_threads=1", "op", *size_prints(),
-                                "quit", ".endc"]), "size_check")
-    own, other = sizes(calibration_log), sizes(log)
+    own, other = sizes(calibration_log), sizes(threshold_log)
     if own.keys() != other.keys():
         raise ReadError("the threshold deck holds other transistors than the calibration run")
     for name, value in own.items():
@@ -252,6 +256,28 @@ def record_neighbours(code):
     return below, found, above, ideal
 
 
+def size_deck():
+    netlist = threshold.deck([]).split(".control")[0]
+    return "\n".join([netlist, ".control", "set num_threads=1", "op", *size_prints(), "quit", ".endc"])
+
+
+def residuals(code, calibration_log):
+    """Thresholds in mV at the found code at 0.45 V and 0.05 V, after checking that the threshold deck
+    draws the calibration run's mismatch sample."""
+    searches = [threshold.Search(code, False, COMMON_MODES[0], SEARCH_STEPS, SEARCH_SPAN),
+                threshold.Search(code, False, COMMON_MODES[1], SHIFT_STEPS, SHIFT_SPAN, after=0)]
+    logs = []
+    try:
+        found = threshold.thresholds(searches, "threshold", prints=size_prints(), logs=logs)
+    except threshold.OutsideRange:
+        found = None
+    size_check(calibration_log, logs[0])
+    if found is None:
+        searches = [threshold.Search(code, False, common_mode) for common_mode in COMMON_MODES]
+        found = threshold.thresholds(searches, "threshold_wide")
+    return found
+
+
 def main(arguments):
     neighbours = arguments == ["--neighbours"]
     if arguments and not neighbours:
@@ -262,18 +288,11 @@ def main(arguments):
         differential = held_input(os.environ.get("SIGNOFF_SEED", "0"))
         log = spice.run(deck(supply, differential), "calibration")
         code = read_calibration(log)
-        size_check(log)
         if neighbours:
             recorded = record_neighbours(code)
+            size_check(log, spice.run(size_deck(), "size_check"))
         else:
-            searches = [threshold.Search(code, False, common_mode, SEARCH_STEPS, SEARCH_SPAN)
-                        for common_mode in COMMON_MODES]
-            try:
-                upper, lower = threshold.thresholds(searches, "threshold")
-            except threshold.OutsideRange:
-                # A search that went wrong leaves a large residual, which is searched over the full range.
-                searches = [threshold.Search(code, False, common_mode) for common_mode in COMMON_MODES]
-                upper, lower = threshold.thresholds(searches, "threshold_wide")
+            upper, lower = residuals(code, log)
     except (spice.SimulationError, threshold.MeasurementError, ReadError, OSError, ValueError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         return 1

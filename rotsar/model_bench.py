@@ -20,9 +20,10 @@ RESIDUAL_LIMIT_MV = 1.5
 SHARE_LIMIT = 1 / 3000
 MODEL_SOURCES = ["rtl/rotsar_sar.sv", "rtl/rotsar_model.sv", "benches/rotsar_model_tb.sv"]
 
-# The searches of offset_bench for the mid code, within +-8 mV at both common modes.
+# The search of offset_bench for the mid code within +-8 mV at 0.45 V, and at 0.05 V within +-0.5 mV of
+# that threshold on the same 125 uV grid.
 OFFSET_SEARCHES = [Search(32, common_mode=0.45, steps=7, span=0.008),
-                   Search(32, common_mode=0.05, steps=7, span=0.008)]
+                   Search(32, common_mode=0.05, steps=3, span=0.0005, after=0)]
 WIDE_SEARCHES = [Search(32, common_mode=0.45), Search(32, common_mode=0.05)]
 OVERDRIVE = 1e-3           # V either side of zero for the preamplifier's DC gain
 
@@ -399,14 +400,16 @@ def decision():
     return max(decisions), max(latches)
 
 
-def parameters():
+def parameters(noisy=True):
+    """Model parameters from the block runs. Without noisy the noise runs are left out and the noise
+    figures written as zero, for a model that runs noiseless."""
     vref = corner_value("vref")
     counts, (width, length) = array_units(Path(spice.environment("SIGNOFF_NETLIST")).read_text())
     unit = unit_capacitance(width, length)
     steps = weights(vref)
     high, low = offsets()
     step = trim_step()
-    noise_high, noise_low = noise()
+    noise_high, noise_low = noise() if noisy else (0.0, 0.0)
     decision_time, latch_time = decision()
 
     # The switched units over their share of each plate's whole capacitance.

@@ -7,12 +7,14 @@ MIDDLE, TOP, BOTTOM = 32, 63, 0
 STEPS = 10
 END_STEPS = 7  # 1 mV is plenty against a span of 20 mV or more
 # The searches first look where a working comparator's thresholds lie, with the same resolution in fewer
-# trials: the offset within +-8 mV (about five sigma), the top code's threshold between -64 and 0 mV and
-# the bottom code's between 0 and +64 mV. A threshold outside its window, as of a trim that does nothing
-# or moves the wrong way, is searched again over +-64 mV, so the span rows still see it.
+# trials: the offset within +-8 mV (about five sigma), then the top and bottom codes' thresholds within
+# +-8 mV of the offset shifted by 31 mV, about a nominal half span. A threshold outside its window, as of
+# a trim that does nothing or moves the wrong way, is searched again over +-64 mV, so the span rows still
+# see it.
+HALF_SPAN = 0.031
 FIRST = [Search(MIDDLE, steps=STEPS - 3, span=0.008),
-         Search(TOP, steps=END_STEPS - 1, span=0.032, centre=-0.032),
-         Search(BOTTOM, steps=END_STEPS - 1, span=0.032, centre=0.032)]
+         Search(TOP, steps=END_STEPS - 3, span=0.008, centre=-HALF_SPAN, after=0),
+         Search(BOTTOM, steps=END_STEPS - 3, span=0.008, centre=HALF_SPAN, after=0)]
 WIDE = [Search(MIDDLE), Search(TOP, steps=END_STEPS), Search(BOTTOM, steps=END_STEPS)]
 
 

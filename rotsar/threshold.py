@@ -30,6 +30,7 @@ class Search:
     steps: int | None = None     # trials, when not the call's
     span: float | None = None    # searched range +-span in volts about centre, when not the call's
     centre: float = 0.0          # V
+    after: int | None = None     # earlier search whose threshold, on this search's grid, adds to centre
 
 
 @dataclass(frozen=True)
@@ -134,8 +135,9 @@ def controls(drive, fall, rise, trial_fall):
     raise ValueError(f"drive {drive!r} is neither conversion nor ideal")
 
 
-def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
-    """Bench text: comparator and bias, one binary search of the input per entry of searches."""
+def deck(searches, steps=STEPS, span=RANGE, drive="conversion", prints=()):
+    """Bench text: comparator and bias, one binary search of the input per entry of searches, and the
+    print lines of prints after the first operating point."""
     fall = 20e-9
     rise = fall + HALF_PERIOD
     trial_fall = rise + HALF_PERIOD
@@ -146,6 +148,9 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
              "* ss_cold. A shunt of 1e-15 S on every node, the conductance of the project's gmin, removes the",
              "* stall and leaves the thresholds as they were.",
              ".options rshunt=1e15",
+             "* Every operating point here ends in gmin stepping, so the plain Newton attempt before it is",
+             "* skipped. The thresholds come out as before.",
+             ".options noopiter",
              "",
              "* SUPPLIES AND BIAS",
              "vavdd avdd 0 {vdd}",
@@ -174,6 +179,7 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
              ".control",
              "set num_threads=1",
              "op",
+             *prints,
              "let supply = v(dvdd)",
              "set level = \"$&supply\"",
              "destroy all",
@@ -183,14 +189,28 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
     for index, search in enumerate(searches):
         if not 0 <= search.code <= 63:
             raise ValueError(f"trim code {search.code} is outside 0 to 63")
+        half_width = search.span or span
+        trials = search.steps or steps
         lines += [*(f"alter vtrim{bit} dc = " + ("$level" if (search.code >> bit) & 1 else "0")
                     for bit in range(6)),
                   "alter vhalf dc = " + ("$level" if search.half else "0"),
-                  f"let common_mode = {search.common_mode:g}",
-                  f"set low = {search.centre - (search.span or span):g}",
-                  f"set high = {search.centre + (search.span or span):g}",
+                  f"let common_mode = {search.common_mode:g}"]
+        if search.after is None:
+            lines.append(f"let centre = {search.centre:g}")
+        else:
+            if not 0 <= search.after < index:
+                raise ValueError(f"search {index} follows search {search.after}, which does not come before it")
+            # The window's ends stay on the grid that a wide search would visit, so a threshold inside it
+            # is found exactly where the wide search finds it.
+            grid = 2 * half_width / 2 ** trials
+            lines.append(f"let centre = {grid:.9g} * floor(threshold{search.after} / {grid:.9g} + 0.5) "
+                         f"+ {search.centre:g}")
+        lines += [f"let low = centre - {half_width:g}",
+                  f"let high = centre + {half_width:g}",
+                  "set low = \"$&low\"",
+                  "set high = \"$&high\"",
                   "set step = 0",
-                  f"while $step lt {search.steps or steps}",
+                  f"while $step lt {trials}",
                   "  let mid = ($low + $high) / 2",
                   "  set mid = \"$&mid\"",
                   f"  let preset = {PRESET:g} * (2 * (mid lt 0) - 1)",
@@ -224,16 +244,21 @@ def deck(searches, steps=STEPS, span=RANGE, drive="conversion"):
                   "  destroy all",
                   "  let next = $step + 1",
                   "  set step = \"$&next\"",
-                  "end"]
+                  "end",
+                  f"let threshold{index} = ($low + $high) / 2"]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
 
 
-def thresholds(searches, name="threshold", steps=STEPS, span=RANGE, drive="conversion"):
+def thresholds(searches, name="threshold", steps=STEPS, span=RANGE, drive="conversion", prints=(),
+               logs=None):
     """Thresholds in mV (the differential input vip - vin at which cmp turns to 1), one per search,
-    each searched over +-span volts in steps trials."""
+    each searched over +-span volts in steps trials. The run's log is appended to logs where given."""
     searches = list(searches)
-    trials = trial_lines(spice.run(deck(searches, steps, span, drive), name))
+    log = spice.run(deck(searches, steps, span, drive, prints), name)
+    if logs is not None:
+        logs.append(log)
+    trials = trial_lines(log)
     found = []
     for index in range(len(searches)):
         own = [trial for trial in trials if trial.search == index]

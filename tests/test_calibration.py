@@ -163,3 +163,54 @@ def test_neighbour_figures_take_the_smaller_step_in_both_orders():
 
 def test_usage():
     assert bench.main(["--wrong"]) == 2
+
+
+# RESIDUAL SEARCHES
+
+SIZES = "@n.xbias.xdiode.nsg13_lv_pmos[w] = 1.5995679466e-05\n@n.xbias.xdiode.nsg13_lv_pmos[l] = 4.0e-06\n"
+
+
+def fake_thresholds(results, calls, sizes=SIZES):
+    """Stand-in for threshold.thresholds: each call records its name and searches, appends a log with
+    the transistor sizes and returns the next result, or raises it."""
+    def fake(searches, name, prints=(), logs=None):
+        calls.append((name, list(searches), list(prints)))
+        if logs is not None:
+            logs.append(sizes)
+        result = results.pop(0)
+        if isinstance(result, Exception):
+            raise result
+        return result
+    return fake
+
+
+def test_residuals_search_the_shift_about_the_residual(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench.threshold, "thresholds", fake_thresholds([[0.53125, 0.59375]], calls))
+    monkeypatch.setattr(bench, "size_prints", lambda: ["print sizes"])
+    assert bench.residuals(33, SIZES) == [0.53125, 0.59375]
+    [(name, searches, prints)] = calls
+    assert name == "threshold" and prints == ["print sizes"]
+    upper, lower = searches
+    assert (upper.code, upper.common_mode, upper.after) == (33, 0.45, None)
+    assert (lower.code, lower.common_mode, lower.after) == (33, 0.05, 0)
+    assert 2 * upper.span / 2 ** upper.steps == pytest.approx(2 * lower.span / 2 ** lower.steps)
+
+
+def test_residuals_search_wide_after_a_threshold_outside_its_window(monkeypatch):
+    calls = []
+    outside = bench.threshold.OutsideRange("threshold outside the searched range")
+    monkeypatch.setattr(bench.threshold, "thresholds", fake_thresholds([outside, [2.40625, 2.46875]], calls))
+    monkeypatch.setattr(bench, "size_prints", lambda: [])
+    assert bench.residuals(33, SIZES) == [2.40625, 2.46875]
+    assert [name for name, _, _ in calls] == ["threshold", "threshold_wide"]
+    assert all(search.span is None and search.after is None for search in calls[1][1])
+
+
+def test_residuals_refuse_another_mismatch_sample(monkeypatch):
+    calls = []
+    other = SIZES.replace("1.5995679466e-05", "1.6e-05")
+    monkeypatch.setattr(bench.threshold, "thresholds", fake_thresholds([[0.5, 0.5]], calls, other))
+    monkeypatch.setattr(bench, "size_prints", lambda: [])
+    with pytest.raises(bench.ReadError):
+        bench.residuals(33, SIZES)

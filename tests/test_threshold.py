@@ -150,20 +150,66 @@ def test_outside_signoff(monkeypatch):
 def test_search_window_about_its_centre(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     text = threshold.deck([Search(63, steps=6, span=0.032, centre=-0.032), Search(0, span=0.032, centre=0.032)])
-    assert "set low = -0.064\nset high = 0\n" in text
-    assert "set low = 0\nset high = 0.064\n" in text
+    assert "let centre = -0.032\nlet low = centre - 0.032\nlet high = centre + 0.032\n" in text
+    assert "let centre = 0.032\nlet low = centre - 0.032\nlet high = centre + 0.032\n" in text
+
+
+def test_following_window_rounds_the_earlier_threshold_to_its_grid(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    text = threshold.deck([Search(32, steps=7, span=0.008), Search(63, steps=4, span=0.008, centre=-0.031, after=0)])
+    assert "let threshold0 = ($low + $high) / 2" in text
+    assert "let centre = 0.001 * floor(threshold0 / 0.001 + 0.5) + -0.031\n" in text
+    assert text.index("let threshold0") < text.index("floor(threshold0")
+
+
+@pytest.mark.parametrize("after", [1, 2, -1])
+def test_a_window_follows_only_an_earlier_search(monkeypatch, after):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(ValueError):
+        threshold.deck([Search(32), Search(63, after=after)])
+
+
+def test_print_lines_follow_the_first_operating_point(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    text = threshold.deck([Search(32)], prints=["print @n.xbias.x1.nsg13_lv_pmos[w]"])
+    assert "\nop\nprint @n.xbias.x1.nsg13_lv_pmos[w]\n" in text
+
+
+def grid(search, steps):
+    return 2 * (search.span or threshold.RANGE) / 2 ** (search.steps or steps)
 
 
 def test_first_windows_keep_the_wide_resolution():
     from rotsar import offset_bench
 
-    def resolution(search):
-        return 2 * (search.span or threshold.RANGE) / 2 ** (search.steps or offset_bench.STEPS)
-
     for first, wide in zip(offset_bench.FIRST, offset_bench.WIDE):
         assert first.code == wide.code
-        assert resolution(first) == pytest.approx(resolution(wide))
+        assert grid(first, offset_bench.STEPS) == pytest.approx(grid(wide, offset_bench.STEPS))
         assert (first.steps or offset_bench.STEPS) < (wide.steps or offset_bench.STEPS)
+
+
+@pytest.mark.parametrize("bench", ["offset_bench", "model_bench", "calibration_bench"])
+def test_windows_end_on_the_wide_grid(bench):
+    # A window whose ends sit on the grid that the wide search visits finds the same threshold.
+    import importlib
+    from rotsar import calibration_bench, model_bench, offset_bench
+    module = importlib.import_module(f"rotsar.{bench}")
+    if module is offset_bench:
+        pairs = list(zip(offset_bench.FIRST, offset_bench.WIDE))
+        steps = offset_bench.STEPS
+    elif module is model_bench:
+        pairs = list(zip(model_bench.OFFSET_SEARCHES, model_bench.WIDE_SEARCHES))
+        steps = 10
+    else:
+        first = [Search(32, False, 0.45, calibration_bench.SEARCH_STEPS, calibration_bench.SEARCH_SPAN),
+                 Search(32, False, 0.05, calibration_bench.SHIFT_STEPS, calibration_bench.SHIFT_SPAN, after=0)]
+        pairs = [(search, Search(32)) for search in first]
+        steps = threshold.STEPS
+    for window, wide in pairs:
+        step = grid(wide, steps)
+        assert grid(window, steps) == pytest.approx(step)
+        for end in (window.centre - window.span, window.centre + window.span):
+            assert end / step == pytest.approx(round(end / step), abs=1e-9)
 
 
 def test_offset_bench_searches_wide_after_a_threshold_outside_its_window(monkeypatch, capsys):

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup converter test clean mismatch-fit short-fault neighbours crossings snapshot logic-flow \
-	model-records
+	model-records offset-split
 
 all: build/rotsar_sar.vvp build/gds/rotsar_comparator.gds build/schematic/rotsar_comparator.spice
 
@@ -53,6 +53,12 @@ mismatch-fit: setup
 	$(PYTHON) benches/mismatch_fit_deck.py
 	$(PYTHON) -m rotsar.mismatch_fit --out build/mismatch_fit
 	$(PYTHON) -m rotsar.offset_prediction --out build/mismatch_fit
+
+# OFFSET SPLIT
+# Outside test: the threshold at tt with mismatch in the latch only and outside it only, on the schematic
+# cells, for doc/mismatch.rst.
+offset-split: setup
+	$(PYTHON) -m rotsar.offset_split --corner tt --samples 30 --jobs 4 --out build/offset_split
 
 # CALIBRATION WITH A SHORT THAT NEVER CLOSES
 # Outside test: a copy of the project with tests/faults/short_never_closes.patch must miss

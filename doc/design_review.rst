@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading it against the specification and working concrete
-cases by hand. A second reading of the plan added the cases C1 to C3. Every case below held for the plan as
-written, and the plan or the design now carries its fix. No limit was eased.
+cases by hand. A second reading of the plan added the cases C1 to C3. A reading of the drawn comparator,
+the model and the logic added R22 to R31. Every case below held for the plan as written, and the plan or
+the design now carries its fix. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +192,141 @@ rows claimed. A later reading of the revised plan added R17 to R21.
      - a correct converter near the limit fails
      - line through code centres, levels placed from the measured transfer
      - conversion rows, a test where a perfect converter at a gain of 0.95 reads 0.5 LSB or less
+
+Review of the drawn comparator, the model and the logic
+--------------------------------------------------------
+
+The tree with the drawn comparator was read netlist by netlist and bench by bench, and the engine and the
+model line by line. One sampling switch was simulated alone through power-up, the flow was rerun with
+OpenSTA reading a waveform of a real run, the start-up search was repeated many times in a script of its
+own, and the costly decks were profiled. The binding rows hold at the three corners. The cases below lie
+in the start-up, the total power, what the model leaves out and the cost of sign-off. No limit was eased.
+The fixes of R22 to R28 are not built yet, and each row says what will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Reset holds sample high from power-up, and the boost capacitor charges only in hold, so the switch
+       gate is never lifted. One switch at ss, 1.08 V, 0 C passed 1.2 mV of a 0.85 V input in 6 us (gate at
+       0.40 V), and the whole 0.85 V when 0.4 us of hold came first. Calibration opens the switches at
+       cycle 0, so on silicon it runs at whatever common mode power-up left on the plates, where the PMOS
+       pair may lack headroom. The benches hide this because the engine drives nothing before its first
+       clock edge and its outputs sit at the bridges' 0 V, which precharges the switch. With a reset edge
+       at 3 ns the plates sat at 0.78 V through calibration at tt and ss_cold (0.45 V in the present bench),
+       the trim code at ss_cold moved from 32 to 31, and three tt mismatch samples kept 33, 33 and 31.
+     - calibration at an undefined common mode on silicon, offset_after_calibration at risk while CI
+       passes
+     - not built yet: sample resets to hold and the engine tracks one full cycle after reset release
+       before the short closes. The conversion and calibration benches will start from a reset edge at
+       power-up.
+     - not built yet: conversion and calibration benches with a reset edge before the first clock edge,
+       so the engine's outputs hold their reset levels from time zero, and the reset test expecting
+       sample low
+   * - R23
+     - The 31/32 carry of the trim (groups 4 to 0 against group 5) lies at zero offset, where most samples
+       land. The offset sigma is 1.5 to 1.65 mV, one run had 6 of 30 samples at the carry, and carry steps
+       of 0.44 to 1.88 mV were measured. Bit 5 gets one comparison. The model draws a linear trim and
+       offsets of 5 mV, so its 0 of 30,000 searches above 1.5 mV cannot see the carry. The engine's search
+       with 4% group mismatch, 5.5% per unit (the fitted A_vt of the trim unit) and offsets at 1.65 mV
+       leaves more than 1.5 mV in 1 of 1,429 and 1 of 500 searches, beyond the trigger of 1 in 3,000.
+     - residual yield on silicon, and the model's search row measures an ideal DAC
+     - not built yet: the model draws the trim DAC group by group, with currents from block runs or from
+       the fitted coefficients and offsets at the measured sigma. The design decodes the upper trim bits
+       to a thermometer code (the seven drawn segments of eight units allow it) or uses larger units, and
+       adds votes where the model then shows them needed.
+     - not built yet: model search row with group mismatch, calibration rows
+   * - R24
+     - Every bench drives vref from an ideal source. At the MSB step the 255 units still on vref draw about
+       0.6 pC, so 10 pF of decoupling lets vref dip 60 mV and about 28 mV reaches the plate. Settling to a
+       quarter LSB before the latch fires needs R_ref C_dec under about 115 ns. The error depends on the
+       code, as DNL at the major transitions, and no figure states what reference the converter needs.
+     - every code row and the power figure hold for an ideal reference only
+     - not built yet: the conversion bench drives vref through a source impedance and decoupling that the
+       datasheet then states, and the largest R_ref C_dec the converter tolerates is derived and printed
+     - not built yet: conversion rows, datasheet
+   * - R25
+     - At tt the whole macro draws about 5.4 uW, 1.69 uW analog and 3.75 uW of logic by OpenSTA. Of the
+       logic, 2.9 uW is clock (60 flip-flops, 24 clock buffers, 30 hold-fix delay cells). The
+       specification's headline is under 3 uW. The read-back uses the default activity, while a waveform
+       of the engine shows 0.077 toggles per flip-flop and clock after cal_done. Leakage is taken at 25 C,
+       and no row holds the logic's or the total power.
+     - the headline is false
+     - not built yet: the code is taken from dac_p (bits 9 to 1 repeat it), the calibration registers and
+       the code register sit behind the kit's clock-gating cell, the sequence is one-hot and hold fixes are
+       added only where needed. The logic's power will come from a waveform of a real run at tt, with
+       leakage at 70 C stated, and a project row will hold the whole macro at tt to 3 uW (stretch 2).
+     - not built yet: whole-macro power row
+   * - R26
+     - The model's SNDR rests on the choice of array weights. Steps read just before each decision of a
+       transistor conversion were not binary (group 7 was 0.4 LSB heavier than twice group 6) and gave
+       56.5 dB at tt and 55.5 dB at ff_hot. The steps of the idle arrays, which the model uses, give 58.9
+       and 58.8 dB. The model leaves out a hold drop of 2 mV and a plate kick of 0.4 to 1.8 mV. The
+       agreement row, eight DC levels whose codes already differ by 1 LSB, cannot tell the two apart.
+     - model_sndr margin unproven and possibly below 57 dB
+     - not built yet: the model finds the plates by charge conservation with the comparator's input
+       capacitance against voltage and the kick, from block runs. The agreement row gets levels half an
+       LSB either side of the group 7 and group 8 carries at ff_hot, so it can fail, and a transistor
+       conversion of a 64-sample sine at tt and ff_hot is run outside CI and recorded beside the model on
+       the same input.
+     - not built yet: agreement row, recorded sine runs
+   * - R27
+     - The model has no capacitor mismatch. The kit gives cap_cmim 1% over the square root of the area in
+       um2, which is 0.5% for a 2 x 2 um unit. This costs about 0.2 dB of SNDR on average and 0.9 dB for
+       an MSB pair at 3 sigma, with a DNL sigma of 0.11 LSB at mid code.
+     - SNDR margin thinner than printed
+     - not built yet: unit mismatch drawn in the model with fixed seeds from the kit's coefficient, and
+       the worst seed reported with its DNL
+     - not built yet: model rows
+   * - R28
+     - cmp is registered by three flip-flops (the bit, dac_p and dac_n), each sampling the asynchronous
+       latch output. A late decision near the edge (the open latch_regeneration item) can split them, and
+       an array step is then skipped or made on both sides, an error of up to 2^(k-1) LSB instead of one.
+     - rare large code errors
+     - not built yet: a single flip-flop captures cmp, and the bit and both array lines are derived from
+       it
+     - not built yet: logic bench case with cmp changing at the capture edge
+   * - R29
+     - rotsar/rules.py measured LU.b and the wide-line spacing rules, which the sign-off's DRC already
+       runs. With the tie_row_dropped patch, `signoff run signoff/comparator.toml --only drc` failed with
+       28 LU.b items. The README and doc/layout.rst said that the kit's deck held neither rule, and the
+       plan had asked for the scripts on the same wrong belief.
+     - a copy of a sign-off check, and a false statement
+     - rules.py, its tests, its case generator and cases, its make lines and the tie_row_dropped fault
+       removed. The README and doc/layout.rst say that the sign-off's DRC holds both rules. The layout's
+       planted fault is equaliser_wrong_phase, which the design's own bench must catch.
+     - the sign-off's DRC (signoff run signoff/comparator.toml)
+   * - R30
+     - Sign-off costs about 454 CPU-minutes, 72 minutes on 8 cores, so a 2-core machine would exceed the
+       120-minute CI limit. In every deck that holds the logic co-simulation ngspice lowers trtol to 1 for
+       the whole circuit. With xtrtol at 7 the calibration transient fell from 74 to 44 s with the same
+       trim code and calibration time. Threshold windows on the same grid (the top and bottom codes
+       searched in 16 mV windows around the found offset, falling back to the wide search) gave identical
+       thresholds in 19% less time. The decision deck's maximum step forces about 86,000 steps.
+     - CI cannot grow, and a smaller machine cannot land
+     - CI within 200 CPU-minutes with no row eased, through xtrtol, threshold windows, step limits and the
+       work of one sample in one process, each cut shown to leave the figures unchanged on the same
+       samples
+     - run times in doc/design_notes.rst (Run times) and the before-and-after table in
+       doc/attempts/ci_time.rst
+   * - R31
+     - comparator_noise takes the latch's integration noise from a schematic copy of the latch front end,
+       while the README said that every bench holding the comparator simulates its extracted netlist.
+     - overstated source
+     - the comparator_noise row's about line and the README's Source column state that the latch part is a
+       schematic copy of the latch front end
+     - the about line of row comparator_noise, the Source column of the README
+
+Lesser items from the same reading: the README pasted raw figure lines between its table and its text,
+had no column naming what each row runs on and claimed under 3 uW for the whole macro, the layout picture's
+port labels overlapped, and plots, linearity and offset_stats imported each other in a circle. These are
+fixed. Still open: the crossings all run at 1.08 V and none at 1.32 V, an undecided latch repeats the
+previous bit silently because valid is not used where cmp is registered, and the mismatch fit and split,
+the neighbour thresholds, the short-fault run and the crossings were made on earlier drawings and not
+repeated.

@@ -94,7 +94,7 @@ def deck(supply, differential):
         "",
         ".control",
         "set num_threads=1",
-        "* XSPICE devices make ngspice cut trtol to 1 for the whole circuit; 7 restores its default.",
+        "* With XSPICE devices ngspice cuts trtol to 1 for the whole circuit, and xtrtol=7 restores the default.",
         "set xtrtol=7",
         f"save cal_done done half cal_short avdd vip vin {trims}",
         f"tran 20n {STOP:.6e} uic",

@@ -1,11 +1,15 @@
 # rotsar
 
 rotsar is a 10-bit, 50 kS/s differential SAR ADC in IHP SG13G2 for the biosignal channel of a wearable
-sensor chip. It draws under 3 uW. The input is sampled on the top plates of two binary cap_cmim arrays,
-which are then switched down one group at a time (monotonic switching). A PMOS-input preamplifier,
-powered only while a decision is pending, drives a StrongARM latch. After reset the SAR engine shorts the
-comparator inputs and searches a 6-bit current trim into the preamplifier load, so the comparator offset is
-cancelled before the first sample.
+sensor chip. The input is sampled on the top plates of two binary cap_cmim arrays, which are then switched
+down one group at a time (monotonic switching). A PMOS-input preamplifier, powered only while a decision
+is pending, drives a StrongARM latch. After reset the SAR engine shorts the comparator inputs and searches
+a 6-bit current trim into the preamplifier load, so the comparator offset is cancelled before the first
+sample.
+
+At tt the analog part draws 1.69 uW at 50 kS/s (conversion bench). OpenSTA puts the logic at 3.75 uW at
+its 600 kHz clock, an estimate with the default switching activity, so the whole macro draws about 5.4 uW
+at tt today, not the specification's under 3 uW. The logic's power is the next work.
 
 ```
  vip --1k--[bootstrap]--+-- top_p --[cdac P]-- vref, dac_p[8:0]
@@ -18,52 +22,50 @@ cancelled before the first sample.
 
 ## Results
 
-The comparator (preamplifier, trim DAC and latch) is drawn, 287 transistors in 24189 um2, and every bench
-that holds it simulates the netlist that Magic extracts from the drawing (doc/layout.rst). The rest of the
-converter (sampling switches, arrays, bias mirror) is schematic, transistor level with junction areas and
-estimated wire loads, which is why signoff marks each row as met on the schematic. The real-number model
-(rtl/rotsar_model.sv) takes its parameters from block runs of the same corner, and the SAR engine goes
-through the stock OpenROAD flow. The datasheet, doc/datasheet.rst, gives every figure with its source.
+The comparator (preamplifier, trim DAC and latch) is drawn, 287 transistors in 24189 um2, and the benches
+that hold it simulate the netlist that Magic extracts from the drawing (doc/layout.rst). The one part
+that does not is the latch's integration noise in comparator_noise, which comes from a schematic copy of
+the latch front end. The rest of the converter (sampling switches, arrays, bias mirror) is schematic,
+transistor level with junction areas and estimated wire loads, which is why signoff marks each row as met
+on the schematic. The real-number model (rtl/rotsar_model.sv) takes its parameters from block runs of the
+same corner, and the SAR engine goes through the stock OpenROAD flow. The Source column names what each
+row runs on. The datasheet, doc/datasheet.rst, gives every figure with its source.
 
 The figures below come from the clean-clone CI run of 2026-12-26 started at 03:34 UTC (`HOME=$(mktemp -d)
 bash .ci/run`, 8 cores, 4345 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
-SIGNOFF PASS). Sample counts are in brackets.
+SIGNOFF PASS). Sample counts are in brackets. The logic rows have no analog corner, so their single
+figure is in the tt column.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| code error after the endpoint gain fit, nominal | 2 LSB | 0.24 | 0.98 | 0.18 |
-| code error, 3 mismatch samples, largest | 2 LSB | 0.78 (3) |  |  |
-| analog power at 50 kS/s | 3 uW at tt (stretch 2) | 1.69 | 1.42 | 2.14 |
-| full scale fitted by the conversion bench | +-0.8 V | 0.750 | 0.752 | 0.747 |
-| offset before trim, sigma | 5 mV | 1.53 (30) | 1.49 (30) | 1.65 (30) |
-| trim span up, smallest | 20 mV | 28.8 (30) | 27.2 (30) | 30.8 (30) |
-| trim span down, smallest | 20 mV | 29.8 (30) | 28.6 (30) | 31.8 (30) |
-| residual offset after calibration, largest | 1.5 mV | 0.78 (30) | 0.47 (30) | 1.16 (30) |
-| offset shift 0.45 V to 0.05 V, largest | 0.6 mV | 0.062 (30) | 0.062 (30) | 0.062 (30) |
-| decision time at 1 mV overdrive, slower sign | 400 ns at ss_cold (target 100) |  | 84.6 (2) |  |
-| preamplifier noise, estimate | 400 uV | 194 | 184 | 207 |
-| comparator noise, preamplifier and latch, estimate | 450 uV (stretch 310) | 271 (2) | 240 (2) | 304 (2) |
-| decisions lost in latch reset, 1 mV either side of the threshold, four clocks | 0 | 0 | 0 | 0 |
-| differential hold droop over 16 us | 0.4 mV | 0.009 | 0.042 | 0.024 |
-| array gain C/(C+Cp), smaller of bits p8 and n3 | 0.9 | 0.939 | 0.942 | 0.935 |
-| idle power, clock stopped and reset held | 0.3 uW at tt | 0.24 |  |  |
-| model SNDR at -1 dBFS, noise from .noise estimates | 57 dB (stretch 59) | 58.90 | 59.11 | 58.79 |
-| model search: searches of 30,000 above 1.5 mV | 1 in 3,000 | 0 (worst 1.22 mV) | 0 (worst 1.12 mV) | 0 (worst 1.31 mV) |
-| model against transistors, largest code difference | 1 LSB | 1 | 1 | 0 |
-logic_bench 0.0
-logic_bench_checks 1001.0
-logic_reset 0.0
-logic_reset_levels 0.0
-logic_route 0.0
-logic_setup_slack 97.6325
-logic_hold_slack 0.0939
-logic_derate 5.0
-
-The logic's rows, from the same run: the self-checking testbench around the model made 1001 checks with
-no failure, the Icarus reset test found no unknown output and no wrong reset level, and the stock flow
-routed the engine with no violation and a worst setup and hold slack of 97.6 and 0.094 ns over the slow
-and fast corners with a 5% derate read back from the timer. It puts the logic's power at 3.75 uW at
-600 kHz, an estimate from OpenSTA at the typical corner.
+| Row | Source | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| code error after the endpoint gain fit, nominal | schematic, extracted comparator | 2 LSB | 0.24 | 0.98 | 0.18 |
+| code error, 3 mismatch samples, largest | schematic, extracted comparator | 2 LSB | 0.78 (3) |  |  |
+| analog power at 50 kS/s | schematic, extracted comparator | 3 uW at tt (stretch 2) | 1.69 | 1.42 | 2.14 |
+| full scale fitted by the conversion bench | schematic, extracted comparator | +-0.8 V | 0.750 | 0.752 | 0.747 |
+| offset before trim, sigma | extracted comparator | 5 mV | 1.53 (30) | 1.49 (30) | 1.65 (30) |
+| trim span up, smallest | extracted comparator | 20 mV | 28.8 (30) | 27.2 (30) | 30.8 (30) |
+| trim span down, smallest | extracted comparator | 20 mV | 29.8 (30) | 28.6 (30) | 31.8 (30) |
+| residual offset after calibration, largest | schematic, extracted comparator | 1.5 mV | 0.78 (30) | 0.47 (30) | 1.16 (30) |
+| offset shift 0.45 V to 0.05 V, largest | schematic, extracted comparator | 0.6 mV | 0.062 (30) | 0.062 (30) | 0.062 (30) |
+| decision time at 1 mV overdrive, slower sign | extracted comparator | 400 ns at ss_cold (target 100) |  | 84.6 (2) |  |
+| preamplifier noise, estimate | extracted comparator | 400 uV | 194 | 184 | 207 |
+| comparator noise, preamplifier and latch, estimate | extracted comparator, latch front end schematic | 450 uV (stretch 310) | 271 (2) | 240 (2) | 304 (2) |
+| decisions lost in latch reset, 1 mV either side of the threshold, four clocks | extracted comparator | 0 | 0 | 0 | 0 |
+| differential hold droop over 16 us | schematic, extracted comparator | 0.4 mV | 0.009 | 0.042 | 0.024 |
+| array gain C/(C+Cp), smaller of bits p8 and n3 | schematic, extracted comparator | 0.9 | 0.939 | 0.942 | 0.935 |
+| idle power, clock stopped and reset held | schematic, extracted comparator | 0.3 uW at tt | 0.24 |  |  |
+| model SNDR at -1 dBFS, noise from .noise estimates | model | 57 dB (stretch 59) | 58.90 | 59.11 | 58.79 |
+| model search: searches of 30,000 above 1.5 mV | model | 1 in 3,000 | 0 (worst 1.22 mV) | 0 (worst 1.12 mV) | 0 (worst 1.31 mV) |
+| model against transistors, largest code difference | model against schematic, extracted comparator | 1 LSB | 1 | 1 | 0 |
+| failed checks of the self-checking testbench around the model | Icarus, model | 0 | 0 |  |  |
+| checks made by that testbench | Icarus, model | at least 1 | 1001 |  |  |
+| outputs unknown after reset | Icarus | 0 | 0 |  |  |
+| outputs off their reset level while reset is held | Icarus | 0 | 0 |  |  |
+| violations after detailed routing | logic flow | 0 | 0 |  |  |
+| worst setup slack over the flow's slow and fast corners | logic flow | at least 0 ns | 97.6325 |  |  |
+| worst hold slack over the flow's slow and fast corners | logic flow | at least 0 ns | 0.0939 |  |  |
+| derate read back from the timer | logic flow | at least 5% | 5.0 |  |  |
+| logic power at 600 kHz, OpenSTA estimate with default activity | logic flow | no row yet (uW) | 3.75 |  |  |
 
 - The code error is taken against the line through code centres, 511.5 + g v, with the 511/512 transition
   at zero and only the gain g fitted from the two end levels, so offset counts.
@@ -76,6 +78,9 @@ and fast corners with a 5% derate read back from the timer. It puts the logic's 
   start-up search, found to 62.5 uV. An offset shift of 0 means less than one search step.
 - The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and so is
   the model's SNDR, which uses them.
+- The logic's power is OpenSTA's report_power on the routed engine at the typical Liberty corner, with
+  the switching activity that the read-back sets by default. No row holds the logic's power or the whole
+  macro's yet.
 - The hand prediction of the offset sigma before trim, with mismatch coefficients fitted from the project's
   own runs, is 2.15 mV at tt (doc/mismatch.rst). The mismatch fit and split, the neighbour thresholds and
   the short-fault run were made on the first drawing of the comparator, and make crossings ran on the
@@ -93,11 +98,10 @@ whole converter at the typical corner, the second runs the tests and the whole s
     make converter
     make test
 
-`make test` runs the pytest tests of the measurement scripts and the layout rule scripts (LU.b tie
-distance and wide-line spacing, which the kit's KLayout deck does not hold), then `signoff run` on each
-configuration in signoff/. CI runs `.ci/run`, which installs what is missing and calls `make test`. The
-make targets mismatch-fit, crossings, neighbours, short-fault, model-records and logic-flow run outside
-CI, and their results are kept in doc/.
+`make test` runs the pytest tests of the measurement scripts, then `signoff run` on each configuration in
+signoff/. CI runs `.ci/run`, which installs what is missing and calls `make test`. The make targets
+mismatch-fit, crossings, neighbours, short-fault, model-records and logic-flow run outside CI, and their
+results are kept in doc/.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation library
 (ivlng), Icarus Verilog 13, KLayout 0.30 with its Python module, OpenROAD-flow-scripts under FLOW_HOME with

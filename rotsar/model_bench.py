@@ -129,7 +129,7 @@ def converter_run(stop):
             ".control",
             "set num_threads=1",
             "save xanalog.top_p xanalog.top_n vref",
-            f"tran 10n {stop:.6e} uic",
+            f"tran 10n {stop:.6e} 0 50n uic",
             f"meas tran reference find v(vref) at={stop - 20e-9:.6e}"]
 
 

@@ -22,7 +22,7 @@ at tt today, not the specification's under 3 uW. The logic's power is the next w
 
 ## Results
 
-The comparator (preamplifier, trim DAC and latch) is drawn, 287 transistors in 24189 um2, and the benches
+The comparator (preamplifier, trim DAC and latch) is drawn, 283 transistors and 4 capacitors in 24189 um2, and the benches
 that hold it simulate the netlist that Magic extracts from the drawing (doc/layout.rst). The one part
 that does not is the latch's integration noise in comparator_noise, which comes from a schematic copy of
 the latch front end. The rest of the converter (sampling switches, arrays, bias mirror) is schematic,

@@ -180,6 +180,8 @@ nets.
   so the later edge is needed as well. Every event of the search now comes half a period earlier. The
   calibration bench then ran samples 1 to 19 at tt, 15 and 19 included (signoff sim calibration
   --samples 19, 2026-12-25), with a residual of at most 0.53 mV.
+  make neighbours on the present drawing (2026-12-26, started at 10:19 UTC) gave figures in all 30
+  samples at tt, 15 and 19 included, with a residual of at most 0.78 mV (doc/calibration_runs.rst).
 
 - Magic gives every finger its own transistor, so the first drawing simulated as 557 transistors: 165 tail
   fingers of 0.4/4 um and 256 in the per-unit trim DAC. One threshold trial took about 8 s on one core

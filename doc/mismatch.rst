@@ -1,10 +1,8 @@
 Mismatch
 ========
 
-The coefficient fit and the hand prediction below were run again on 2026-12-26 with the present cells, in
-which the tail is drawn in 54 fingers of 0.4/1 um and the trim DAC in segments. The offset split is older.
-It was made on 2026-12-25 on the comparator's schematic and on its first drawing, before the tail and the
-trim DAC were redrawn, and has not been repeated.
+The coefficient fit, the hand prediction and the offset split below were run again on 2026-12-26 with the
+present cells, in which the tail is drawn in 54 fingers of 0.4/1 um and the trim DAC in segments.
 
 The comparator's offset before trim comes from mismatch in the preamplifier's input pair and diode loads, in
 the trim DAC units and in the StrongARM latch, whose offset is divided by the preamplifier gain. The hand
@@ -22,7 +20,7 @@ Every run below is outside CI, on a shared 8-core machine, and the comparator ru
 .. code-block:: sh
 
    make mismatch-fit
-   python3 -m rotsar.offset_split --corner tt --samples 30 --jobs 2 --out build/offset_split
+   make offset-split
 
 make mismatch-fit ran on 2026-12-26, started at 09:55 UTC, and wrote build/mismatch_fit/coefficients.txt
 and build/mismatch_fit/prediction.txt in 17 s of wall time. It runs one ngspice process at a time, the fit
@@ -30,23 +28,22 @@ deck and then one operating point for each corner. Neither part reads the drawin
 device sizes of benches/mismatch_fit.sp, which the deck generator wrote again unchanged, and the prediction
 simulates the schematic cells, so the mirrored latch rows do not enter these figures.
 
-The split ran on 2026-12-25 with at most two ngspice jobs. It wrote build/offset_split/split.txt after 69
-minutes of wall time (4143 s) for the draw checks and 150 threshold searches, with the machine's load
-average between 7 and 15.
+make offset-split runs python3 -m rotsar.offset_split --corner tt --samples 30 --jobs 4 --out
+build/offset_split. It ran on 2026-12-26, started at 10:51:23 UTC, with at most four ngspice jobs, and wrote
+build/offset_split/split.txt after 860 s of wall time (14 min) for the operating point, the draws, the draw
+checks and 150 threshold searches. Every variant passed its draw check against the full comparator in
+seed 1. The split simulates the schematic cells too, so the mirrored latch rows do not enter it.
 
 On 2026-12-25 the first make mismatch-fit stopped in offset_prediction with "no such device or model name
 n.xcomparator.xtrim.xunit5.nsg13_lv_pmos". The trim DAC now has one device for each unit (xunit5_0 and so
-on), and the tool still probed one device for each group. The split stopped at the same operating point.
-offset_prediction was then changed to read one unit of each group, and the make target
-passed. The split had already been started through a scratch copy of offset_prediction that reads the 64
-units one by one. The split takes only the gain, the gm of the pair and the load, the output voltages and
-the device areas from that point, and the five variant netlists it built are the same, comments aside, as
-those the current offset_prediction builds.
+on), and the tool still probed one device for each group. offset_prediction was then changed to read one
+unit of each group, and the make target passed.
 
-The sensitivity run (offset_split --sensitivity with --coefficients build/mismatch_fit/coefficients.txt) was
-not done. It makes one fine threshold search for the nominal comparator and one for each of the 340 kit
-devices of the comparator. One search took 76 s on one core, so the run needs about 3.6 h on two jobs. The
-one search made for that estimate, of the comparator without mismatch, gave a threshold of -0.44 mV.
+The sensitivity run (offset_split --sensitivity with --coefficients build/mismatch_fit/coefficients.txt) has
+not been done. It makes one fine threshold search for the nominal comparator and one for each kit device of
+the comparator (340 in the first drawing's cells). On 2026-12-25 one such search took 76 s on one core,
+and the search of the comparator without mismatch gave a threshold of -0.44 mV. Neither figure was measured
+again on the present cells.
 
 Fitted coefficients
 -------------------
@@ -136,9 +133,9 @@ spread.
 Offset split
 ------------
 
-The split and the comparisons with the hand prediction in this section and the next come from the runs of
-2026-12-25 on the first drawing, and use that day's prediction (2.12 mV at tt with the kit's coefficients,
-1.81 mV of it from the latch and 1.11 mV from the pair, loads and trim DAC).
+The split and the comparisons in this section and the next come from make offset-split of 2026-12-26,
+started at 10:51 UTC, and use the hand prediction above (2.13 mV at tt with the kit's coefficients, 1.81 mV
+of it from the latch and 1.11 mV from the pair, loads and trim DAC).
 
 offset_split runs the threshold search of comparator_offset at the middle trim code on variants of the
 comparator in which mismatch is switched off in some devices. A device without mismatch is followed by an
@@ -164,28 +161,29 @@ Thresholds over the 30 samples at tt:
 ===========  =========  ==========  =================  ===================
 Variant      Mean (mV)  Sigma (mV)  95% interval (mV)  Sigma at latch (mV)
 ===========  =========  ==========  =================  ===================
-full         -0.646     1.539       1.225 to 2.069
-latch        -0.508     1.458       1.161 to 1.960     2.071
-outside      -0.588     0.755       0.602 to 1.016
-latch_ideal  -0.525     1.385       1.103 to 1.863     1.968
-latch_rc     -0.537     1.468       1.169 to 1.974     2.087
+full         -0.338     1.518       1.209 to 2.042
+latch        -0.258     1.326       1.056 to 1.784     1.883
+outside      -0.558     0.776       0.618 to 1.044
+latch_ideal  -0.271     1.259       1.003 to 1.693     1.788
+latch_rc     -0.248     1.327       1.056 to 1.784     1.884
 ===========  =========  ==========  =================  ===================
 
-The CI figure of 1.40 mV lies inside the interval of the full variant. The difference between the two was
-not traced further.
+comparator_offset's 1.53 mV at tt on the drawn comparator (clean-clone CI run of 2026-12-26) lies inside
+the interval of the full variant. The difference between the two was not traced further.
 
-The parts add. The full threshold minus the latch and outside thresholds has a sigma of 0.068 mV, and the
-latch and outside thresholds correlate by -0.126. That difference has a mean of 0.45 mV, which is the
-nominal threshold of -0.44 mV with its sign changed, because each of the three variants contains the nominal
-threshold once. The latch behind the real preamplifier follows latch_rc with a slope of 1.005 and a
-correlation of 0.998, and latch_ideal with a slope of 1.051. The preamplifier's output resistance therefore
-raises the latch's share by about 5%, and the RC stand-in reproduces it.
+The parts add. The full threshold minus the latch and outside thresholds has a sigma of 0.060 mV, and the
+latch and outside thresholds correlate by -0.012. That difference has a mean of 0.48 mV. It should be the
+nominal threshold with its sign changed, because each of the three variants contains the nominal threshold
+once, but the nominal threshold was not simulated on the present cells. latch_rc follows the latch behind
+the real preamplifier with a slope of 0.999 and a correlation of 0.999, and the latch follows latch_ideal
+with a slope of 1.051. The preamplifier's output resistance therefore raises the latch's share by about 5%,
+and the RC stand-in reproduces it.
 
 Where the gap comes from
 ------------------------
 
 The hand prediction at tt splits into 1.81 mV from the latch and 1.11 mV from the pair, loads and trim DAC.
-The split measured 1.46 and 0.76 mV for the same parts. offset_split also regresses each variant's
+The split measured 1.33 and 0.78 mV for the same parts. offset_split also regresses each variant's
 thresholds on the drawn threshold differences of the five pairs that the hand prediction names. The table
 gives the magnitude of each slope at the comparator input, since the hand prediction has no signs. Its
 standard error was computed from the draws and thresholds of the same 30 samples. The last two columns give
@@ -194,35 +192,36 @@ each pair's contribution, the slope times the kit's sigma of that pair's thresho
 ==========  =======  ============  ==============  ==============  ==============  =========  ==========
 Pair        Variant  Hand (mV/mV)  Split (mV/mV)   Kit sigma (mV)  Drawn rms (mV)  Hand (mV)  Split (mV)
 ==========  =======  ============  ==============  ==============  ==============  =========  ==========
-input pair  outside  1.000         0.908 +- 0.103  0.550           0.573           0.55       0.50
-loads       outside  0.687         0.648 +- 0.056  1.379           1.015           0.95       0.89
-latch pair  latch    0.704         0.763 +- 0.080  1.556           1.215           1.10       1.19
-cross p     latch    0.211         0.146 +- 0.021  4.017           4.269           0.85       0.59
-cross n     latch    0.211         0.030 +- 0.015  5.515           5.799           1.16       0.17
+input pair  outside  1.000         1.033 +- 0.097  0.550           0.573           0.55       0.57
+loads       outside  0.687         0.644 +- 0.052  1.379           1.015           0.95       0.89
+latch pair  latch    0.704         0.642 +- 0.089  1.556           1.360           1.10       1.00
+cross p     latch    0.211         0.129 +- 0.024  4.017           4.784           0.85       0.52
+cross n     latch    0.211         0.045 +- 0.022  5.515           5.297           1.16       0.25
 ==========  =======  ============  ==============  ==============  ==============  =========  ==========
 
-The regression leaves a residual sigma of 0.436 mV in the latch variant and 0.292 mV in the outside variant,
+The regression leaves a residual sigma of 0.624 mV in the latch variant and 0.273 mV in the outside variant,
 which covers the trim DAC, the tail and every other device the hand prediction leaves out. With the kit's
-sigmas for the five pairs and these residuals, the regressions give 1.40 mV for the latch, 1.07 mV for the
-outside part and 1.56 mV for the full comparator. The latch_ideal and latch_rc regressions give the same
-slopes as the latch one within their standard errors.
+sigmas for the five pairs and these residuals, the regressions give 1.31 mV for the latch, 1.09 mV for the
+outside part and 1.71 mV for the full comparator. The latch_ideal and latch_rc regressions give the same
+slopes as the latch one within their standard errors. offset_split prints the slopes and residuals, and the
+standard errors were computed from the same draws and thresholds in a separate step.
 
 From these runs the gap has two causes.
 
 - The hand prediction overstates the latch. It refers 0.3 of each cross-coupled pair's threshold difference
-  to the latch input, but the NMOS cross pair moves the threshold by only 0.03 mV per mV at the comparator
-  input against 0.211, and the PMOS cross pair by 0.146. The NMOS cross pair alone makes 1.16 mV of the
-  hand's 1.81 mV and about 0.17 mV in the simulation. The latch pair itself is close to the hand value, and
-  the regression residual of 0.44 mV, which holds the latch devices outside the three pairs, is not in the
-  hand prediction. The result is 1.40 mV for the population against 1.81 mV by hand, and 1.46 mV in the
-  sample.
+  to the latch input, but the NMOS cross pair moves the threshold by only 0.045 mV per mV at the comparator
+  input against 0.211, and the PMOS cross pair by 0.129. The NMOS cross pair alone makes 1.16 mV of the
+  hand's 1.81 mV and about 0.25 mV in the simulation. The latch pair itself is within one standard error of
+  the hand value, and the regression residual of 0.62 mV, which holds the latch devices outside the three
+  pairs, is not in the hand prediction. The result is 1.31 mV for the population against 1.81 mV by hand,
+  and 1.33 mV in the sample.
 - The outside part is low in this sample rather than in the formula. Its slopes agree with the hand values
-  within their standard errors, and with the kit's sigmas they give 1.07 mV against 1.11 mV by hand. The
+  within their standard errors, and with the kit's sigmas they give 1.09 mV against 1.11 mV by hand. The
   loads' threshold differences in seeds 1 to 30 have an rms of 1.015 mV against the kit's sigma of 1.379 mV
-  (1.482 mV in the fit's 200 pairs of that size), and that accounts for most of the drop to 0.76 mV.
+  (1.482 mV in the fit's 200 pairs of that size), and that accounts for most of the drop to 0.78 mV.
 
-The regression on the full variant, with five slopes from 30 samples, gives smaller slopes for the input
-pair (0.612 +- 0.194) and the loads (0.460 +- 0.104) than the outside variant does. The population estimate
-for the whole comparator therefore lies between 1.56 mV from the full regression and 1.76 mV from the latch
-and outside regressions together. Both stay well below the 2.12 mV of the hand prediction, and the
-difference is carried by the cross-coupled pairs of the latch.
+The regression on the full variant, with five slopes from 30 samples, gives a smaller slope for the input
+pair (0.647 +- 0.234) than the outside variant does, and a slope for the loads (0.723 +- 0.129) within one
+standard error of it. The population estimate for the whole comparator is 1.71 mV from the full regression
+and 1.70 mV from the latch and outside regressions together. Both stay well below the 2.13 mV of the hand
+prediction, and the difference is carried by the cross-coupled pairs of the latch.

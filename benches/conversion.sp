@@ -45,14 +45,10 @@ Xdac_buffers dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a dac_p2_a dac_
 + dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 dvdd 0 rotsar_dac_buffers
 
 .control
-* With XSPICE devices ngspice cuts trtol to 1 for the whole circuit, and xtrtol=7 restores the default.
-set xtrtol=7
 * The run starts from zero node voltages, as at power-up. The plates float in hold, so an operating
 * point has no unique answer before the engine has driven sample once.
 save sample done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 level dvdd avdd vref vavdd#branch vvref#branch
-* The 50 ns step limit lets the quiet stretches between clock edges take long steps. The truncation error
-* still sets the step at every edge.
-tran 10n 200u 0 50n uic
+tran 10n 200u uic
 let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
 set wr_singlescale
 set wr_vecnames

@@ -94,8 +94,6 @@ def deck(supply, differential):
         "",
         ".control",
         "set num_threads=1",
-        "* With XSPICE devices ngspice cuts trtol to 1 for the whole circuit, and xtrtol=7 restores the default.",
-        "set xtrtol=7",
         f"save cal_done done half cal_short avdd vip vin {trims}",
         f"tran 20n {STOP:.6e} uic",
         f"meas tran cal_time when v(cal_done)={0.5 * supply:g} rise=1",

@@ -18,7 +18,7 @@ analysis and its devices are silent in a transient.
 Summary
 -------
 
-The figures are from the clean-clone CI run of 2026-12-26 started at 03:34 UTC unless named otherwise,
+The figures are from the clean-clone CI run of 2026-12-26 started at 12:07 UTC unless named otherwise,
 at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners beside them.
 
 .. list-table::
@@ -169,7 +169,7 @@ trim step, over offsets drawn with a sigma of 5 mV. None of them left more than 
 Results
 -------
 
-Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 03:34 UTC. The whole-converter rows run the
+Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 12:07 UTC. The whole-converter rows run the
 extracted comparator with the schematic switches, arrays and bias; the other comparator rows run the
 extracted comparator alone, with a plain capacitor for each array. Mismatch figures come from 30
 fixed-seed samples at each corner.
@@ -261,7 +261,7 @@ fixed-seed samples at each corner.
    * - model SNDR (dB)
      - 57 (stretch 59)
      - 58.90
-     - 59.11
+     - 59.12
      - 58.79
    * - model against transistors (LSB)
      - 1
@@ -278,7 +278,8 @@ fixed-seed samples at each corner.
   valid, the slower of 1 mV above and below the threshold.
 - The noise figures are estimates from .noise. The comparator's noise adds the latch's integration noise,
   referred through the preamplifier's measured gain, to the preamplifier's, at 0.45 and 0.05 V common
-  mode.
+  mode. The latch's part comes from a schematic copy of the latch's tail and input pair at its
+  integration bias, over the window of the extracted latch.
 - The model's parameters are taken at each corner from block runs of that corner (doc/design_notes.rst,
   Model and logic). Its SNDR uses the comparator's noise estimate from .noise and kT/C noise. The model
   holds no capacitor mismatch.

@@ -191,7 +191,7 @@ nets.
   that holds over the corners: 0.77 at tt and 0.75 to 0.81 from ss at 0 C to ff at 70 C (ngspice operating
   points of mirrors off the diode, 2026-12-25). The trim DAC is now built of segments of eight unit fingers,
   or fewer for the small groups, that share one drain strip, one enable switch and one steering pair.
-  The drawn cell has 287 transistors and one trial takes about 4.2 s.
+  The drawn cell has 287 devices (283 transistors and 4 capacitors) and one trial takes about 4.2 s.
 - In the segment rows each drain strip's track ran 40 um beside outp's and gave outp 16 fF of coupling to
   a node that rises to avdd while the preamplifier is off. The outputs' tracks now lie side by side between
   two avdd tracks. In the preamplifier's NMOS row outp's track lay beside avss and outn's beside short_b;
@@ -381,22 +381,13 @@ Run times
 ---------
 
 Every comparator bench simulates Magic's extracted netlist. The first drawing held 557 transistors, because
-Magic gives every finger its own device (165 in the tail, 256 in the per-unit trim DAC): one comparator_offset
-sample took about 6.3 minutes and the conversion at tt 58 minutes on a shared machine, and a clean-clone
-`.ci/run` had not finished after 62 minutes when it was stopped. The present drawing holds 287 transistors
-(The drawn comparator, above), and the searches take fewer trials (Benches, above).
-
-The first clean-clone CI run on the present drawing (2026-12-25, 8 cores, empty HOME) took 3457 s wall.
-Taken from the run folders' file times, a comparator_offset sample took 73 s (median of 90), a calibration
-sample 125 s and a conversion run 13 minutes (773 s median of 6). signoff started the three conversion
-corners first and the three conversion_mismatch samples last, about 45 minutes in, so they set the end of
-the run. A second clean-clone run, after the changes to the threshold searches and latch_hold, took 4572 s
-while make crossings ran on three of the same eight cores, and a third, after the decision deck's change,
-3823 s, with the second's last runs beside it for its first 27 minutes.
+Magic gives every finger its own device (165 in the tail, 256 in the per-unit trim DAC), and a clean-clone
+`.ci/run` had not finished after 62 minutes when it was stopped. The present drawing holds 283 transistors
+and 4 capacitors (The drawn comparator, above).
 
 The clean-clone CI run of 2026-12-26 started at 01:51 UTC, the first with the model, agreement and logic
-benches, took 4219 s. Each run of a bench is one ngspice or Icarus process on one core, so its time from
-the command line that signoff writes to its last log is its CPU time:
+benches, took 4219 s on 8 cores. Each run of a bench is one ngspice or Icarus process on one core, so its
+time from the command line that signoff writes to its last log is its CPU time:
 
 .. list-table::
    :header-rows: 1
@@ -436,11 +427,78 @@ the command line that signoff writes to its last log is its CPU time:
      - 9.7
      - under 100 s each
 
-The planted fault on the loads reran the model at the three corners (363 s of the faults check). The next clean-clone run, started at 03:34 UTC with the model's fixes, took 4345 s and ended with SIGNOFF PASS on both configurations. The two
-mismatch benches alone hold 304 of the 454 CPU minutes.
+The planted fault on the loads reran the model at the three corners, about 18 CPU-minutes more. Inside the
+costly benches the time goes to events, not to simulated time (ngspice rusage, doc/attempts/ci_time.rst):
 
-The first cut's CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores, comparator from
-its schematic) took 1336 s wall and 173 CPU minutes. The slowest bench was calibration, 852 s wall for its 90
-runs, then comparator_offset at 506 s. One calibration sample takes about 73 s and one comparator_offset
-sample 30 to 36 s on one core. One converter corner takes 375 to 387 s in that run, with the three corners
-side by side, and 426 s alone at tt in signoff sim.
+- A threshold trial spends about 150 timepoints on each of its three events (the preset decision, the
+  reset with the input step, the trial decision), 75 between them, and 326 Newton iterations on its
+  operating point. Device evaluation takes 90% of the time.
+- The calibration transient spends about 395 timepoints on each of its 14 search cycles, nearly all at the
+  clock's two edges, and about a quarter of all its timepoints on the 20 ns step limit between them.
+- The decision deck spent about 80% of its steps in the 16 shortest-delay trials at a 0.5 ns step limit.
+
+The cuts that keep every figure on the same samples are in doc/attempts/ci_time.rst, with those that did
+not. Three of them failed on the way:
+
+- xtrtol 7 in the calibration transient, which the review had measured on one sample, moved the trim code
+  of tt sample 3 (a tie at the 31/32 carry) and of ss_cold sample 27 (residual 0.41 to 0.91 mV), because
+  the start-up search's last decisions at a carry lie within the step control's error. The decks in which
+  the engine searches keep trtol 1.
+- Deciding the preset in the operating point, with the latch clock low from the start, failed in 27 of 36
+  runs, because the operating point of an evaluating latch may settle either way.
+- trtol 20, reltol 1e-3 and a longer step limit in the threshold trials moved thresholds by two or more
+  search steps, and reltol 3e-4 moved two of the three thresholds of the one sample tried by one step. The
+  thresholds therefore carry a numerical uncertainty of a few search steps at any one setting.
+
+The first cut's CI run of 2026-12-25, with the comparator from its schematic, took 1336 s wall and 173 CPU
+minutes.
+
+The clean-clone CI run of 2026-12-26 started at 12:07 UTC, with those cuts, took 4193 s on 8 cores and
+483 CPU-minutes by /usr/bin/time (user and system time of every process of `.ci/run`). Its benches,
+from the run folders' file times as above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Median run
+   * - calibration
+     - 90
+     - 182.8
+     - 122 s
+   * - comparator_offset
+     - 90
+     - 95.4
+     - 63 s
+   * - conversion
+     - 6
+     - 90.7
+     - 918 s
+   * - agreement
+     - 3
+     - 64.8
+     - 1355 s
+   * - model
+     - 3
+     - 16.7
+     - 333 s
+   * - decision
+     - 1
+     - 4.0
+     - 242 s
+   * - comparator_noise, idle_power, latch_hold, logic_bench, logic_flow, logic_reset, preamp_noise,
+       sample_hold
+     - 16
+     - 11.7
+     - under 94 s each
+
+The faults check reran the model at the three corners in 323 s of wall time. The same machine runs the
+unchanged conversion deck at 777 to 978 s in CI against 716 s in the run of 01:51 UTC, so the two
+tables come from machines of different speed, and doc/attempts/ci_time.rst compares the cuts in paired runs on one
+machine.
+
+The first clean-clone run of this work, started at 10:57 UTC with xtrtol 7 in the calibration and
+conversion decks, took 3763 s and 403 CPU-minutes, with other runs on the machine for its first 25 minutes.

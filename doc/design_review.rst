@@ -310,9 +310,11 @@ The fixes of R22 to R28 are not built yet, and each row says what will build it.
        searched in 16 mV windows around the found offset, falling back to the wide search) gave identical
        thresholds in 19% less time. The decision deck's maximum step forces about 86,000 steps.
      - CI cannot grow, and a smaller machine cannot land
-     - CI within 200 CPU-minutes with no row eased, through xtrtol, threshold windows, step limits and the
-       work of one sample in one process, each cut shown to leave the figures unchanged on the same
-       samples
+     - threshold windows on the wide search's grid, the size check in the threshold run, no plain Newton
+       attempt before gmin stepping, step limits in the decision and model decks and no noise runs in
+       agreement, each shown to leave the figures unchanged on the same samples. xtrtol 7 moved two trim
+       codes and was kept out of the decks in which the engine searches. The whole run still costs
+       about 483 CPU-minutes, so ci_time stays in signoff/pending after three recorded attempts
      - run times in doc/design_notes.rst (Run times) and the before-and-after table in
        doc/attempts/ci_time.rst
    * - R31
@@ -326,7 +328,7 @@ The fixes of R22 to R28 are not built yet, and each row says what will build it.
 Lesser items from the same reading: the README pasted raw figure lines between its table and its text,
 had no column naming what each row runs on and claimed under 3 uW for the whole macro, the layout picture's
 port labels overlapped, and plots, linearity and offset_stats imported each other in a circle. These are
-fixed. Still open: the crossings all run at 1.08 V and none at 1.32 V, an undecided latch repeats the
-previous bit silently because valid is not used where cmp is registered, and the mismatch fit and split,
-the neighbour thresholds, the short-fault run and the crossings were made on earlier drawings and not
-repeated.
+fixed. The crossings now include ss at 1.32 V and 70 C and ff at 1.32 V and 0 C, and the mismatch fit and
+split, the neighbour thresholds, the short-fault run and the crossings were run again on the present
+drawing (doc/crossings.rst, doc/mismatch.rst, doc/calibration_runs.rst). Still open: an undecided latch
+repeats the previous bit silently, because valid is not used where cmp is registered.

@@ -31,8 +31,8 @@ on the schematic. The real-number model (rtl/rotsar_model.sv) takes its paramete
 same corner, and the SAR engine goes through the stock OpenROAD flow. The Source column names what each
 row runs on. The datasheet, doc/datasheet.rst, gives every figure with its source.
 
-The figures below come from the clean-clone CI run of 2026-12-26 started at 03:34 UTC (`HOME=$(mktemp -d)
-bash .ci/run`, 8 cores, 4345 s, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
+The figures below come from the clean-clone CI run of 2026-12-26 started at 12:07 UTC (`HOME=$(mktemp -d)
+bash .ci/run`, 8 cores, 4193 s and 483 CPU-minutes, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
 SIGNOFF PASS). Sample counts are in brackets. The logic rows have no analog corner, so their single
 figure is in the tt column.
 
@@ -54,7 +54,7 @@ figure is in the tt column.
 | differential hold droop over 16 us | schematic, extracted comparator | 0.4 mV | 0.009 | 0.042 | 0.024 |
 | array gain C/(C+Cp), smaller of bits p8 and n3 | schematic, extracted comparator | 0.9 | 0.939 | 0.942 | 0.935 |
 | idle power, clock stopped and reset held | schematic, extracted comparator | 0.3 uW at tt | 0.24 |  |  |
-| model SNDR at -1 dBFS, noise from .noise estimates | model | 57 dB (stretch 59) | 58.90 | 59.11 | 58.79 |
+| model SNDR at -1 dBFS, noise from .noise estimates | model | 57 dB (stretch 59) | 58.90 | 59.12 | 58.79 |
 | model search: searches of 30,000 above 1.5 mV | model | 1 in 3,000 | 0 (worst 1.22 mV) | 0 (worst 1.12 mV) | 0 (worst 1.31 mV) |
 | model against transistors, largest code difference | model against schematic, extracted comparator | 1 LSB | 1 | 1 | 0 |
 | failed checks of the self-checking testbench around the model | Icarus, model | 0 | 0 |  |  |
@@ -82,10 +82,9 @@ figure is in the tt column.
   the switching activity that the read-back sets by default. No row holds the logic's power or the whole
   macro's yet.
 - The hand prediction of the offset sigma before trim, with mismatch coefficients fitted from the project's
-  own runs, is 2.15 mV at tt (doc/mismatch.rst). The mismatch fit and split, the neighbour thresholds and
-  the short-fault run were made on the first drawing of the comparator, and make crossings ran on the
-  drawing before the latch rows were mirrored (doc/crossings.rst); they have not been repeated since,
-  except the decision deck at ff_hot_wcs.
+  own runs, is 2.15 mV at tt (doc/mismatch.rst). The mismatch fit and split, the neighbour thresholds, the
+  short-fault run and the crossings, with two crossings at 1.32 V added, were run again on the present
+  drawing on 2026-12-26 (doc/mismatch.rst, doc/calibration_runs.rst, doc/crossings.rst).
 
 Every figure not met and every part not built yet is in signoff/pending, with the attempts at each in
 doc/attempts/.

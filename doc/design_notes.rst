@@ -450,6 +450,17 @@ not. Three of them failed on the way:
   search steps, and reltol 3e-4 moved two of the three thresholds of the one sample tried by one step. The
   thresholds therefore carry a numerical uncertainty of a few search steps at any one setting.
 
+Where each changed bench was shown to miss on a broken circuit:
+
+- calibration, with its windows: make short-fault (a short that never closes, 2026-12-26, 10:14 UTC) left
+  30.5 mV of residual, fell back to the wide search and missed offset_after_calibration.
+- model, with the step limit in its array decks: the planted load_length_short fault failed model_sndr at
+  every corner in the clean-clone CI run started at 12:07 UTC.
+- comparator_offset, with its windows: a trim that barely moves the threshold falls back to the wide
+  search and prints spans of 0.1 mV (tests/test_threshold.py). It was not run on a patched circuit.
+- decision, agreement and idle_power keep the checks that made them miss before. Only the decision deck's
+  shortest-delay record, which no row reads, and agreement's unused noise runs changed.
+
 The first cut's CI run of 2026-12-25, with the comparator from its schematic, took 1336 s wall and 173 CPU
 minutes.
 

@@ -184,6 +184,22 @@ def measure(wave):
                   power * 1e6)
 
 
+def report(result, corner):
+    """Print the codes and the figures of one run."""
+    for level, code, error in zip(result.levels, result.codes, result.errors):
+        print(f"level {level:+.6f} V gives code {code} ({error:+.2f} LSB from the line through code centres)")
+    print(f"gain_codes_per_v = {result.gain:.2f}")
+    print(f"full_scale_v = {result.full_scale_v:.4f}")
+    print(f"trim_code = {result.trim_code}")
+    offset = offset_estimate_mv(result.trim_code, corner)
+    if offset is None:
+        print(f"offset before trim not estimated: no trim step known at corner '{corner}'")
+    else:
+        print(f"offset_before_trim_estimate_mv = {offset:.2f}")
+    print(f"code_error_lsb = {result.code_error_lsb:.4f}")
+    print(f"analog_power_uw = {result.analog_power_uw:.4f}")
+
+
 def main(arguments):
     if len(arguments) != 1:
         print("usage: python3 -m rotsar.conversion FILE", file=sys.stderr)
@@ -193,19 +209,7 @@ def main(arguments):
     except MeasurementError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
-    for level, code, error in zip(result.levels, result.codes, result.errors):
-        print(f"level {level:+.6f} V gives code {code} ({error:+.2f} LSB from the line through code centres)")
-    print(f"gain_codes_per_v = {result.gain:.2f}")
-    print(f"full_scale_v = {result.full_scale_v:.4f}")
-    print(f"trim_code = {result.trim_code}")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    offset = offset_estimate_mv(result.trim_code, corner)
-    if offset is None:
-        print(f"offset before trim not estimated: no trim step known at corner '{corner}'")
-    else:
-        print(f"offset_before_trim_estimate_mv = {offset:.2f}")
-    print(f"code_error_lsb = {result.code_error_lsb:.4f}")
-    print(f"analog_power_uw = {result.analog_power_uw:.4f}")
+    report(result, os.environ.get("SIGNOFF_CORNER", ""))
     return 0
 
 

@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LOGIC_INCLUDE = ".include $ROOT/benches/rotsar_logic.inc"
 
 
-def conversion_deck():
-    """The conversion bench's deck as a command runs it: the engine linked into the run folder."""
+def deck():
+    """benches/conversion.sp as a command runs it: the engine linked into the run folder."""
     body = model_bench.deck_body("conversion.sp")
     if LOGIC_INCLUDE not in body:
         raise model_bench.ModelError(f"benches/conversion.sp no longer holds '{LOGIC_INCLUDE}'")
@@ -35,26 +36,36 @@ def model_codes(folder, levels):
     return [code for _, code in rows]
 
 
-def main():
-    try:
-        folder = Path(spice.environment("SIGNOFF_DIR"))
-        values = model_bench.parameters(noisy=False)
-        model_bench.write_parameters(values, folder)
-        model_bench.compile_model(folder)
-        spice.run(conversion_deck(), "conversion")
-        transistors = conversion.measure(conversion.read(folder / "conversion.txt"))
-        codes = model_codes(folder, transistors.levels)
-    except (spice.SimulationError, threshold.MeasurementError, model_bench.ModelError,
-            calibration_bench.ReadError, conversion.MeasurementError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        return 1
-
-    # The transient is noise-free, so the model runs without its noise as well.
-    differences = [model - circuit for model, circuit in zip(codes, transistors.codes)]
+def agreement(folder, transistors):
+    """Largest difference of the noiseless model's codes from the transistors' at the run's own levels.
+    The transient is noise-free, so the model runs without its noise as well."""
+    values = model_bench.parameters(noisy=False)
+    model_bench.write_parameters(values, folder)
+    model_bench.compile_model(folder)
+    codes = model_codes(folder, transistors.levels)
     for level, circuit, model in zip(transistors.levels, transistors.codes, codes):
         print(f"level {level:+.6f} V: transistors {circuit}, model {model}")
-    print(f"transistor_trim_code = {transistors.trim_code}")
-    print(f"code_difference_lsb = {max(abs(difference) for difference in differences)}")
+    return max(abs(model - circuit) for model, circuit in zip(codes, transistors.codes))
+
+
+def main():
+    # The model's block runs draw their mismatch in another deck order than the conversion deck, so a
+    # mismatch sample has no model of its own to agree with.
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    try:
+        folder = Path(spice.environment("SIGNOFF_DIR"))
+        spice.run(deck(), "conversion")
+        transistors = conversion.measure(conversion.read(folder / "conversion.txt"))
+        conversion.report(transistors, os.environ.get("SIGNOFF_CORNER", ""))
+        if seed:
+            print(f"agreement with the model not run on mismatch sample {seed}: the model's block runs "
+                  f"would draw another sample")
+        else:
+            print(f"code_difference_lsb = {agreement(folder, transistors)}")
+    except (spice.SimulationError, threshold.MeasurementError, model_bench.ModelError,
+            calibration_bench.ReadError, conversion.MeasurementError) as error:
+        print(f"conversion bench failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -5,17 +5,18 @@ rotsar conversion, whole converter with the SAR engine from reset through calibr
 .param period={1/600k}
 
 * SUPPLIES
-* Supplies and bias ramp up from zero in 100 ns, so the run starts from a consistent power-up state.
-Vavdd avdd 0 PWL(0 0 100n {vdd})
-Vdvdd dvdd 0 PWL(0 0 100n {vdd})
-Vvref vref 0 PWL(0 0 100n {vref})
-Ibias ibias 0 PWL(0 0 100n 200n)
+* Supplies, reference and bias ramp up from zero in 1 us, as at power-up.
+Vavdd avdd 0 PWL(0 0 1u {vdd})
+Vdvdd dvdd 0 PWL(0 0 1u {vdd})
+Vvref vref 0 PWL(0 0 1u {vref})
+Ibias ibias 0 PWL(0 0 1u 200n)
 
 * CLOCK AND RESET
-* The first edge comes half a period after power-up, once the start-up transient has settled. Reset
-* is released between edges.
+* The first clock edge comes half a period after power-up. Reset falls before it, so the engine's
+* outputs hold their reset levels from the start, as a power-on reset holds them on a chip. Reset is
+* released between edges.
 Vclk clk 0 PULSE(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})
-Vreset rst_n 0 PWL(0 0 {2.75*period} 0 {2.75*period+5n} {vdd})
+Vreset rst_n 0 PWL(0 {vdd} 3n {vdd} 8n 0 {2.75*period} 0 {2.75*period+5n} {vdd})
 
 * INPUT LEVELS
 * Each level changes in the middle of a conversion, well away from the sampling edge. The end levels lie
@@ -47,10 +48,10 @@ Xdac_buffers dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a dac_p2_a dac_
 .control
 * The run starts from zero node voltages, as at power-up. The plates float in hold, so an operating
 * point has no unique answer before the engine has driven sample once.
-save sample done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 level dvdd avdd vref vavdd#branch vvref#branch
+save sample rst_n done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 level dvdd avdd vref vavdd#branch vvref#branch
 tran 10n 200u uic
 let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(sample) v(done) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(level) v(dvdd) p_analog
+wrdata conversion.txt v(sample) v(rst_n) v(done) v(cal_done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(level) v(dvdd) p_analog
 .endc

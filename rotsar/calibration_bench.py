@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from rotsar import spice, threshold
+from rotsar.sequence import SAMPLE_RESET
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 600e3
@@ -12,6 +13,8 @@ RESET_RELEASE = 2.25 * PERIOD
 CAL_DONE = 20.5 * PERIOD  # cycle 0 starts 3.5 periods in, behind the reset synchroniser
 SEARCH_START = 6.5 * PERIOD  # the short closes at 4.5 periods and the first comparison starts two later
 STOP = CAL_DONE + 0.6 * PERIOD  # the trim lines are read half a period after cal_done
+POWER_UP = 1e-6  # supplies, reference and bias ramp up from zero in this time
+RESET_FALL = 3e-9  # before the first clock edge, so the engine's outputs take their reset levels
 COMMON_MODES = (0.45, 0.05)
 HELD_INPUT = 0.7
 # The residual is searched within +-2 mV in 6 trials and the 0.05 V threshold within +-0.25 mV of it in 3,
@@ -53,12 +56,13 @@ def deck(supply, differential):
         f".param period={PERIOD:.6e}",
         "",
         "* SUPPLIES",
-        "* The run starts at power-up, as the conversion bench does. With the drawn comparator the operating",
-        "* point failed in two of 30 mismatch samples at tt.",
-        "vavdd avdd 0 pwl(0 0 100n {vdd})",
-        "vdvdd dvdd 0 pwl(0 0 100n {vdd})",
+        "* The run starts at power-up with no initial condition, as the conversion bench does. With the drawn",
+        "* comparator the operating point failed in two of 30 mismatch samples at tt.",
+        f"vavdd avdd 0 pwl(0 0 {POWER_UP:.6e} {{vdd}})",
+        f"vdvdd dvdd 0 pwl(0 0 {POWER_UP:.6e} {{vdd}})",
+        f"vvref vref 0 pwl(0 0 {POWER_UP:.6e} {{vref}})",
         "vavss avss 0 0",
-        "iref ibias avss pwl(0 0 100n 200n)",
+        f"iref ibias avss pwl(0 0 {POWER_UP:.6e} 200n)",
         "",
         "* BIAS AND COMPARATOR",
         # Mismatch is drawn instance by instance in deck order, and the threshold search runs in an
@@ -79,22 +83,25 @@ def deck(supply, differential):
         "Xswitch_n input_n vin sample avdd avss rotsar_bootstrap",
         "",
         "* ARRAYS",
-        "* 512 units of 6.3 fF and the 71 fF of top-plate wiring of rotsar_cdac.",
-        "Xarray_p vip avss cap_cmim w=46u l=46u",
-        "Xarray_n vin avss cap_cmim w=46u l=46u",
+        "* 512 units of 6.3 fF to vref, where rotsar_cdac's bottom plates sit while its lines are low, and the",
+        "* 71 fF of top-plate wiring to avss. A plate that is not driven follows the reference as it ramps up.",
+        "Xarray_p vip vref cap_cmim w=46u l=46u",
+        "Xarray_n vin vref cap_cmim w=46u l=46u",
         "Xwire_p vip avss cparasitic c=71f",
         "Xwire_n vin avss cparasitic c=71f",
         "",
         "* CLOCK, RESET AND ENGINE",
-        "* The first edge comes half a period after power-up, once the start-up transient has settled.",
+        "* The first clock edge comes half a period after power-up. Reset falls before it, so the engine's",
+        "* outputs hold their reset levels from the start, as a power-on reset holds them on a chip.",
         "vclock clk avss pulse(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})",
-        f"vreset rst_n avss pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 5e-9:.6e} {{vdd}})",
+        f"vreset rst_n avss pwl(0 {{vdd}} {RESET_FALL:.6e} {{vdd}} {RESET_FALL + 5e-9:.6e} 0 "
+        f"{RESET_RELEASE:.6e} 0 {RESET_RELEASE + 5e-9:.6e} {{vdd}})",
         f"Xlogic clk rst_n cmp valid sample cal_short {dacs}",
         f"+ {trims} half latch_clk pre_en {codes} done cal_done dvdd avss rotsar_logic",
         "",
         ".control",
         "set num_threads=1",
-        f"save cal_done done half cal_short avdd vip vin {trims}",
+        f"save cal_done done half cal_short sample avdd vip vin {trims}",
         f"tran 20n {STOP:.6e} uic",
         f"meas tran cal_time when v(cal_done)={0.5 * supply:g} rise=1",
         f"let read_time = cal_time + {0.5 * PERIOD:.6e}",
@@ -102,6 +109,13 @@ def deck(supply, differential):
         "meas tran half_level find v(half) at=$&read_time",
         "meas tran short_level find v(cal_short) at=$&read_time",
         "meas tran supply find v(avdd) at=$&read_time",
+        f"meas tran sample_reset_low min v(sample) from={POWER_UP + 0.1e-6:.6e} to={RESET_RELEASE:.6e}",
+        f"meas tran sample_reset_high max v(sample) from={POWER_UP + 0.1e-6:.6e} to={RESET_RELEASE:.6e}",
+        "let plate_common = (v(vip) + v(vin)) / 2",
+        f"meas tran plates_common avg plate_common from={SEARCH_START:.6e} to={CAL_DONE - 10e-9:.6e}",
+        "print sample_reset_low",
+        "print sample_reset_high",
+        "print plates_common",
         "let done_peak = vecmax(v(done))",
         "let plate_difference = v(vip) - v(vin)",
         f"meas tran plates_equalised find plate_difference at={SEARCH_START - 10e-9:.6e}",
@@ -213,6 +227,10 @@ def read_calibration(log):
     for name in ("half_level", "short_level", "done_peak"):
         if one(log, name) > 0.1 * supply:
             raise ReadError(f"{name} of {one(log, name)} V after calibration")
+    low, high = one(log, "sample_reset_low"), one(log, "sample_reset_high")
+    if (low < 0.9 * supply) if SAMPLE_RESET else (high > 0.1 * supply):
+        raise ReadError(f"sample between {low:.3f} and {high:.3f} V while reset is held, "
+                        f"not at its reset level {SAMPLE_RESET}")
     return trim_code([one(log, f"trim_level{bit}") for bit in range(5, -1, -1)], supply)
 
 
@@ -297,6 +315,7 @@ def main(arguments):
 
     print(f"held_input_v = {differential:g}")
     print(f"equalised_mv = {one(log, 'equalised_mv'):.4f}")
+    print(f"plates_common_mode_v = {one(log, 'plates_common'):.4f}")
     print(f"trim_code = {code}")
     if neighbours:
         for name, value in zip(("threshold_below_mv", "threshold_found_mv", "threshold_above_mv",

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+from rotsar.sequence import SAMPLE_RESET
+
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 TRIMS = [f"trim{bit}" for bit in range(5, -1, -1)]
-COLUMNS = ["time", "sample", "done", "cal_done", *BITS, *TRIMS, "level", "dvdd", "p_analog"]
+COLUMNS = ["time", "sample", "rst_n", "done", "cal_done", *BITS, *TRIMS, "level", "dvdd", "p_analog"]
 CONVERSIONS = 8
 PERIOD = 1 / 600e3
 NOMINAL_GAIN = 1024 / 1.6   # codes per volt at +-0.8 V of full scale
@@ -139,6 +141,15 @@ def measure(wave):
     supply = float(np.median(wave["dvdd"]))
     if supply <= 0:
         raise MeasurementError("dvdd is not positive")
+
+    # SAMPLE IN RESET
+    # From power-up the engine's outputs hold their reset levels, not the bridges' initial level.
+    held = (logic(wave["rst_n"], supply) == 0) & (wave["dvdd"] > 0.9 * supply)
+    if not np.any(held):
+        raise MeasurementError("reset is never held with dvdd up")
+    if np.any(logic(wave["sample"][held], supply) != SAMPLE_RESET):
+        raise MeasurementError(f"sample leaves its reset level {SAMPLE_RESET} while reset is held")
+
     cal_done = logic(wave["cal_done"], supply)
     done = logic(wave["done"], supply)
     calibrated = rising(time, cal_done)

@@ -7,14 +7,22 @@ HIGH = 1.19
 LOW = 2e-8
 
 
-def log(code=35, cal_periods=20.5, half=LOW, short=LOW, done=0.0, skip=None, twice=None):
-    """Calibration log as ngspice prints it, trim lines read after cal_done."""
+def reset_level(level):
+    return HIGH if level else LOW
+
+
+def log(code=35, cal_periods=20.5, half=LOW, short=LOW, done=0.0, sample=None, skip=None, twice=None):
+    """Calibration log as ngspice prints it, trim lines read after cal_done, sample's lowest and highest
+    level in reset."""
+    sample = sample or (reset_level(bench.SAMPLE_RESET),) * 2
     lines = [f"cal_time            =  {cal_periods * bench.PERIOD:.6e}"]
     lines += [f"trim_level{bit}         =  {HIGH if (code >> bit) & 1 else LOW:.6e}" for bit in range(6)]
     lines += [f"half_level          =  {half:.6e}",
               f"short_level         =  {short:.6e}",
               f"supply              =  {SUPPLY:.6e}",
-              f"done_peak = {done:.6e}"]
+              f"done_peak = {done:.6e}",
+              f"sample_reset_low = {sample[0]:.6e}",
+              f"sample_reset_high = {sample[1]:.6e}"]
     if skip:
         lines = [line for line in lines if not line.startswith(skip)]
     if twice:
@@ -61,6 +69,9 @@ def test_read_calibration():
     log(skip="trim_level3"),
     log(skip="cal_time"),
     log(twice="supply"),
+    log(sample=(reset_level(not bench.SAMPLE_RESET),) * 2),
+    log(sample=(LOW, HIGH)),
+    log(skip="sample_reset_low"),
     log().replace("trim_level0         =  1.190000e+00", "trim_level0         =  failed"),
     "",
 ])

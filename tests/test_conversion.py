@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rotsar import conversion
+from rotsar import conversion, sequence
 
 PERIOD = 1.0 / 600e3
 SUPPLY = 1.2
@@ -36,7 +36,8 @@ def perfect(levels=LEVELS, **options):
 
 
 def waveform(codes, levels=LEVELS, trim=32, early_done=False, power_before=50e-6, power_during=2e-6):
-    """A run as the deck writes it: cal_done at 30 cycles, then a conversion every 12 cycles."""
+    """A run as the deck writes it: reset held for 3 cycles, cal_done at 30 cycles, then a conversion
+    every 12 cycles."""
     step = PERIOD / 4
     time = np.arange(0, (32 + 12 * (len(codes) + 1)) * PERIOD, step)
     cycle = np.floor(time / PERIOD + 1e-9).astype(int)
@@ -47,7 +48,9 @@ def waveform(codes, levels=LEVELS, trim=32, early_done=False, power_before=50e-6
     wave["level"][:] = levels[0]
     wave["p_analog"][:] = np.where(cycle >= 30, power_during, power_before)
     phase = (cycle - 30) % 12
-    wave["sample"][(cycle < 12) | (cycle >= 30) & ((phase == 11) | (phase == 0))] = SUPPLY
+    wave["rst_n"][cycle >= 3] = SUPPLY
+    wave["sample"][(cycle < 3) & bool(sequence.SAMPLE_RESET) | (cycle >= 3) & (cycle < 12)
+                   | (cycle >= 30) & ((phase == 11) | (phase == 0))] = SUPPLY
     for bit in range(6):
         wave[f"trim{bit}"][cycle >= 20] = SUPPLY * ((trim >> bit) & 1)
     for index, code in enumerate(codes):
@@ -232,3 +235,17 @@ def test_wrong_columns_fail(tmp_path):
     path.write_text(text)
     with pytest.raises(conversion.MeasurementError, match="columns"):
         conversion.read(path)
+
+
+def test_sample_off_its_reset_level_in_reset_fails():
+    wave = waveform(perfect())
+    wave["sample"][wave["time"] < 2 * PERIOD] = SUPPLY * (1 - sequence.SAMPLE_RESET)
+    with pytest.raises(conversion.MeasurementError, match="reset level"):
+        conversion.measure(wave)
+
+
+def test_reset_never_held_fails():
+    wave = waveform(perfect())
+    wave["rst_n"][:] = SUPPLY
+    with pytest.raises(conversion.MeasurementError, match="never held"):
+        conversion.measure(wave)

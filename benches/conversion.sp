@@ -49,7 +49,7 @@ Xdac_buffers dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a dac_p2_a dac_
 * The run starts from zero node voltages, as at power-up. The plates float in hold, so an operating
 * point has no unique answer before the engine has driven sample once.
 save sample rst_n done cal_done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 level dvdd avdd vref vavdd#branch vvref#branch
-tran 10n 200u uic
+tran 10n 202u uic
 let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
 set wr_singlescale
 set wr_vecnames

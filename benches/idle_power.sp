@@ -35,15 +35,15 @@ Xdac_buffers dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a dac_p2_a dac_
 set xtrtol=7
 * Idle current is taken from a transient that starts at power-up, since the held plates give an
 * operating point no unique answer. The figure is printed only while sample and latch_clk sit at their
-* reset levels (sampling, latch in reset).
+* reset levels (hold, latch in reset).
 save avdd vref dvdd sample latch_clk vavdd#branch vvref#branch
 tran 10n 20u uic
 let p_analog = -(v(avdd)*i(vavdd) + v(vref)*i(vvref))
 meas tran analog_power avg p_analog from=10u to=20u
 meas tran supply_low min v(dvdd) from=10u to=20u
-meas tran sample_low min v(sample) from=10u to=20u
+meas tran sample_high max v(sample) from=10u to=20u
 meas tran latch_clk_low min v(latch_clk) from=10u to=20u
-let sample_reset = sample_low gt 0.9 * supply_low
+let sample_reset = sample_high lt 0.1 * supply_low
 let latch_reset = latch_clk_low gt 0.9 * supply_low
 if sample_reset and latch_reset
   let idle_power_uw = analog_power * 1e6

@@ -67,9 +67,25 @@ module rotsar_logic_tb;
 
   always @(posedge done) if (cal_done !== 1'b1) early_dones++;
 
+  // TRACK BEFORE THE SHORT
+  // The boost capacitors charge only in hold, so the plates must track for a full cycle after reset
+  // before the short closes.
+  realtime track_start;
+  bit      tracking = 1'b0;
+  int      short_before_track = 0;
+
+  always @(negedge rst_n) tracking = 1'b0;
+
+  always @(posedge sample) begin
+    tracking = 1'b1;
+    track_start = $realtime;
+  end
+
+  always @(posedge cal_short) if (!tracking || $realtime - track_start < PERIOD - 1.0) short_before_track++;
+
   // RESET AND CALIBRATION
   task automatic reset_levels(input string name);
-    check(sample === 1'b1, name, $sformatf("sample in reset: %b", sample));
+    check(sample === 1'b0, name, $sformatf("sample in reset: %b", sample));
     check(cal_short === 1'b0, name, $sformatf("cal_short in reset: %b", cal_short));
     check(dac_p === 9'd0, name, $sformatf("dac_p in reset: %b", dac_p));
     check(dac_n === 9'd0, name, $sformatf("dac_n in reset: %b", dac_n));
@@ -87,6 +103,7 @@ module rotsar_logic_tb;
     @(negedge clk);
     #(PERIOD / 4) rst_n = 1'b0;
     early_dones = 0;
+    short_before_track = 0;
     #1 if (check_levels) reset_levels(name);
     #(PERIOD * 2) if (check_levels) reset_levels(name);
   endtask
@@ -97,6 +114,8 @@ module rotsar_logic_tb;
     for (waited = 0; waited < CAL_CYCLES && cal_done !== 1'b1; waited++) @(posedge clk) #1;
     check(cal_done === 1'b1, name, $sformatf("no cal_done within %0d cycles of release", CAL_CYCLES));
     check(early_dones == 0, name, $sformatf("%0d done pulses before cal_done", early_dones));
+    check(short_before_track == 0, name,
+          $sformatf("the short closed %0d times without a full cycle of tracking before it", short_before_track));
   endtask
 
   task automatic restart(input string name);

@@ -53,7 +53,7 @@ module rotsar_sar_reset_tb;
       if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
 
     if (in_reset) begin
-      expect_level(0, "sample", sample, 1);
+      expect_level(0, "sample", sample, 0);
       expect_level(1, "cal_short", cal_short, 0);
       expect_level(2, "dac_p", dac_p, 0);
       expect_level(3, "dac_n", dac_n, 0);

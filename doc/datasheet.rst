@@ -42,11 +42,11 @@ at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners b
      - 0.98 LSB (ss_cold)
      - transistors
    * - SNDR at -1 dBFS, 4096 points
-     - 58.90 dB
-     - 58.79 dB (ff_hot)
-     - model
+     - 58.84 dB
+     - 58.77 dB (ff_hot)
+     - model, signoff sim of 2026-12-27
    * - ENOB
-     - 9.49
+     - 9.48
      -
      - model
    * - analog power at 50 kS/s
@@ -64,7 +64,7 @@ at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners b
    * - residual offset after calibration, largest of 30 samples
      - 0.78 mV
      - 1.16 mV (ff_hot)
-     - extracted comparator and engine
+     - extracted comparator and engine, signoff sim of 2026-12-27
    * - decision time at 1 mV overdrive
      -
      - 84.6 ns (ss_cold)
@@ -98,7 +98,8 @@ Ports
      - 600 kHz, 50% duty
    * - rst_n
      - in
-     - active-low reset, asynchronous assertion; calibration starts when it is released
+     - active-low reset, asynchronous assertion, holds the sampling switches open; calibration starts
+       when it is released
    * - code[9:0]
      - out
      - offset binary, 512 is zero differential input
@@ -154,25 +155,35 @@ the specification's +-0.8 V (signoff/pending, full_scale). One LSB is 1.47 mV at
 Calibration
 -----------
 
-rst_n is synchronised by two flip-flops, so calibration starts on the third rising edge after its release.
-The engine tracks for one cycle, opens the sampling switches and closes cal_short, and the plates settle to
-their common mode for two cycles whatever the differential input. The trim code starts at 32 and is
-searched from bit 5 down to bit 0: bits 5 to 2 take one comparison each and bits 1 and 0 a 3 of 5
-majority. During the search the half unit adds half a trim step, so the search rounds instead of
-truncating. cal_done rises on the 19th rising edge after rst_n is released (31.7 us), the first sample is
-taken on the 21st and the first done pulses on the 31st. No done pulse comes before cal_done.
+While rst_n is low, sample is low (hold), so the boost capacitors of both sampling switches charge. rst_n
+is synchronised by two flip-flops, and the switches stay in hold until the third rising edge after its
+release, at least two clock periods. The engine then tracks the inputs for one full cycle, opens the
+sampling switches and closes cal_short, and the plates settle to the input common mode for two cycles
+whatever the differential input. The trim code starts at 32 and is searched from bit 5 down to bit 0:
+bits 5 to 2 take one comparison each and bits 1 and 0 a 3 of 5 majority. During the search the half unit
+adds half a trim step, so the search rounds instead of truncating. cal_done rises on the 20th rising edge
+after rst_n is released (33.3 us), the first sample is taken on the 22nd and the first done pulses on the
+32nd. No done pulse comes before cal_done.
+
+During the search the plates' common mode is 0.4473 to 0.4479 V at tt, 0.4483 to 0.4489 V at ss_cold and
+0.4457 to 0.4463 V at ff_hot, with 0.45 V at the inputs and 0.7 V of differential input held through
+calibration (calibration bench from power-up, 30 samples a corner, signoff sim on 2026-12-27).
 
 The model bench runs the search 30,000 times at each corner with that corner's comparator noise and
-trim step, over offsets drawn with a sigma of 5 mV. None of them left more than 1.5 mV (the largest
-1.22 mV at tt, 1.12 mV at ss_cold, 1.31 mV at ff_hot), so bits 5 to 2 keep one comparison each.
+trim step, over offsets drawn with a sigma of 5 mV. One search at tt left more than 1.5 mV (1.55 mV, a
+noisy decision of bit 5 at the 31/32 carry), none at ss_cold and ff_hot (the largest 1.18 and 1.49 mV),
+which is below one in 3,000, so bits 5 to 2 keep one comparison each (signoff sim model, 2026-12-27).
 
 Results
 -------
 
-Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 12:07 UTC. The whole-converter rows run the
-extracted comparator with the schematic switches, arrays and bias; the other comparator rows run the
-extracted comparator alone, with a plain capacitor for each array. Mismatch figures come from 30
-fixed-seed samples at each corner.
+Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 12:07
+UTC, except those of the benches that run the engine (conversion, calibration, model, idle power and
+logic), which come from signoff sim runs of 2026-12-27 with the engine that holds the sampling switches
+through reset. Of those, only the residual after calibration at ss_cold and the model's figures differ
+from the CI run's. The whole-converter rows run the extracted comparator with the schematic switches,
+arrays and bias; the other comparator rows run the extracted comparator alone, with a plain capacitor for
+each array. Mismatch figures come from 30 fixed-seed samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +232,7 @@ fixed-seed samples at each corner.
    * - residual after calibration, largest (mV)
      - 1.5
      - 0.78 (30)
-     - 0.47 (30)
+     - 0.91 (30)
      - 1.16 (30)
    * - offset shift 0.45 to 0.05 V, largest (mV)
      - 0.6 (project)
@@ -260,9 +271,9 @@ fixed-seed samples at each corner.
      - 0
    * - model SNDR (dB)
      - 57 (stretch 59)
-     - 58.90
-     - 59.12
-     - 58.79
+     - 58.84
+     - 59.07
+     - 58.77
    * - model against transistors (LSB)
      - 1
      - 1
@@ -285,7 +296,7 @@ fixed-seed samples at each corner.
   holds no capacitor mismatch.
 
 The logic's figures come from the same run: the self-checking testbench around the model made
-1001 checks with no failure, the Icarus reset test found no unknown output, and the stock OpenROAD
+1079 checks with no failure, the Icarus reset test found no unknown output, and the stock OpenROAD
 flow on sg13g2_stdcell routed the engine with no violation, a worst setup slack of 97.6 ns and a worst
 hold slack of 0.094 ns over the slow and fast corners with a 5% derate read back from the timer.
 
@@ -325,8 +336,8 @@ Liberty corner, with cmp and valid toggling half as often as the clock. It reads
 of under 3 uW, and with the logic the whole macro draws about 5.4 uW at tt. Gating the engine's clock is
 left for a later change.
 
-The Walden figure of merit, P / (2^ENOB fs), with the model's SNDR at tt (58.90 dB, ENOB 9.49)
-and the analog power at tt, is 47 fJ per conversion step, and 151 fJ with the logic's estimate.
+The Walden figure of merit, P / (2^ENOB fs), with the model's SNDR at tt (58.84 dB, ENOB 9.48)
+and the analog power at tt, is 47 fJ per conversion step, and 152 fJ with the logic's estimate.
 
 Limits of this release
 ----------------------

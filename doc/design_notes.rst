@@ -42,7 +42,7 @@ Conversion bench
 - The post script found the eighth done pulse cut off at the end of the run. The stop time now leaves a
   full cycle after the last pulse.
 - At ff_hot the power-up start failed at its first time point, with every supply stepping to its full value
-  at once. The supplies, the reference and the bias current now ramp up from zero in 100 ns.
+  at once. The supplies, the reference and the bias current now ramp up from zero, in 1 us as on a chip.
 - sample_hold lost its operating point once the idle comparator replaced the plain plate load, for the same
   reason as the conversion bench, and now starts at power-up in the same way.
 
@@ -92,11 +92,36 @@ SAR engine and calibration
   to 1.5 steps of residual. During the search the engine drives the trim lines with the candidate minus one
   while half is high, which equals half a unit on outn, so the search rounds.
 - The engine stepped twice on one clock edge, as in the conversion bench above, which moved cal_done a
-  period early and skipped a trim bit. The calibration bench now fails unless cal_done rises at exactly 21
-  periods.
+  period early and skipped a trim bit. The calibration bench now fails unless cal_done rises at the clock
+  edge that the engine's start-up cycles give.
 - In a clean clone under a folder with capitals the engine could not be loaded, because ngspice lowercases
   the string parameters of a model, sim_args among them. The calibration bench links the engine into its
   run folder and names it relative to that folder, as signoff does for its own decks.
+- Reset held sample high (track). The boost capacitor charges only in hold, so a switch that had tracked
+  since power-up never lifted its gate, and the plates floated where the reference ramp had lifted them
+  through the arrays. The benches had not shown it: before its first clock edge the co-simulated engine
+  drives nothing, its outputs sit at the bridges' 0 V (hold) and precharge the boost capacitors, and the
+  calibration bench's arrays went to avss, not to vref. Both benches now start from power-up (supplies,
+  reference and bias ramped up in 1 us, reset falling at 3 ns, before the first clock edge), check that
+  sample sits at its reset level while reset is held, and the calibration bench holds its arrays on vref
+  and prints the plates' common mode during the search. On that engine the plates sat at 0.7843 to
+  0.7846 V at tt, 0.7817 V at ss_cold and 0.746 to 0.759 V at ff_hot, and offset_after_calibration read
+  0.78 mV at tt, 2.34 mV at ss_cold (samples 1, 17, 22 and 26 above 1.5 mV) and 1.16 mV at ff_hot
+  (signoff sim calibration, 30 samples a corner, 2026-12-27). At 1.08 V the input pair has little headroom
+  at 0.78 V, so the code found there does not cancel the offset at the conversion's common mode. At ff_hot
+  no sample changed its code.
+- Fix: reset holds sample low, so the boost capacitors charge while reset is held, and after release the
+  engine tracks for one full cycle before it opens the switches and closes the short, one cycle more than
+  before (cal_done on the 20th rising edge after release). The start-up cycle numbers are defined once, as
+  localparams of rtl/rotsar_sar.sv, which the calibration bench reads (rotsar/sequence.py). The plates
+  then sit at 0.4473 to 0.4479 V at tt, 0.4483 to 0.4489 V at ss_cold and 0.4457 to 0.4463 V at ff_hot
+  during the search, and offset_after_calibration reads 0.78, 0.91 and 1.16 mV, with 19 of the 30 codes
+  at ss_cold moved (signoff sim calibration, 30 samples a corner, 2026-12-27). The logic bench checks the
+  track cycle before every short, and it failed on the old engine and on a copy without the track cycle.
+  The Icarus reset test expects sample low, and it failed on the old engine (wrong_reset_levels = 1).
+  The conversion bench's check of sample in reset fails on a waveform with sample at the other level
+  (tests/test_conversion.py). idle_power, which now expects sample low, was not run on the old engine.
+  The model needs no change, because it follows the engine that it runs.
 - The calibration bench and its threshold search run in two ngspice processes, which drew different
   mismatch samples once the stand-in arrays changed, because mismatch is drawn in instance order. The bias
   and the comparator now come first in both decks, and the bench compares the drawn w and l of all 104 bias
@@ -349,9 +374,15 @@ output, the noise from the comparator_noise deck and the decision time from the 
 - The model ran the start-up search 30,000 times at each corner over offsets drawn with a sigma of 5 mV.
   None left more than 1.5 mV, and the worst residual was 1.22 mV at tt, 1.12 mV at ss_cold and 1.31 mV at
   ff_hot (signoff sim model on the present drawing, 2026-12-26). That is below one in 3,000, so bits 5 to 2
-  keep one comparison each and the sequence stays at 18 cycles. The copy with the short loads left 95 and
+  keep one comparison each. The copy with the short loads left 95 and
   239 of 30,000 searches above 1.5 mV at tt and ff_hot, so a comparator with twice the noise would need
   votes on those bits.
+- With the switches held through reset and the track cycle before the short, each search draws its kT/C
+  noise at one more sampling edge, so the noise samples of every later decision moved. One search of
+  30,000 at tt then left 1.55 mV (an offset of 0.61 mV at the mid code, where the single decision of bit 5
+  went the wrong way), and the worst at ss_cold and ff_hot was 1.18 and 1.49 mV. The SNDR moved from
+  58.90, 59.12 and 58.79 dB to 58.84, 59.07 and 58.77 dB at tt, ss_cold and ff_hot (signoff sim model,
+  2026-12-27). One in 30,000 stays below the one in 3,000 at which bits 5 to 2 would get votes.
 
 Budgets not met
 ---------------
@@ -513,3 +544,12 @@ machine.
 
 The first clean-clone run of this work, started at 10:57 UTC with xtrtol 7 in the calibration and
 conversion decks, took 3763 s and 403 CPU-minutes, with other runs on the machine for its first 25 minutes.
+
+The start from power-up and the track cycle lengthen the calibration transient by about 1.7 us of its
+36 us. In signoff sim on 8 cores with eight runs at a time (2026-12-27), the 90 calibration runs took 184
+CPU-minutes on the old engine and 169 on the new one (medians 118 and 111 s), against 183 in the CI run of
+12:07 UTC, so the change costs no measurable time. The conversion bench now gives the model's agreement
+from its own run. Its nominal run takes about 1000 s for the transient and 265 s for the model's block
+runs (1291, 1275 and 1114 s at tt, ss_cold and ff_hot), and a mismatch sample about 830 s, where the
+conversion and agreement benches took 918 and 1355 s a corner before. That saves about 50 CPU-minutes a
+CI run.

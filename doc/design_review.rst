@@ -201,7 +201,7 @@ model line by line. One sampling switch was simulated alone through power-up, th
 OpenSTA reading a waveform of a real run, the start-up search was repeated many times in a script of its
 own, and the costly decks were profiled. The binding rows hold at the three corners. The cases below lie
 in the start-up, the total power, what the model leaves out and the cost of sign-off. No limit was eased.
-The fixes of R22 to R28 are not built yet, and each row says what will build it.
+The fix of R22 is built. Those of R23 to R28 are not built yet, and each row says what will build it.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +223,9 @@ The fixes of R22 to R28 are not built yet, and each row says what will build it.
        the trim code at ss_cold moved from 32 to 31, and three tt mismatch samples kept 33, 33 and 31.
      - calibration at an undefined common mode on silicon, offset_after_calibration at risk while CI
        passes
-     - not built yet: sample resets to hold and the engine tracks one full cycle after reset release
-       before the short closes. The conversion and calibration benches will start from a reset edge at
-       power-up.
-     - not built yet: conversion and calibration benches with a reset edge before the first clock edge,
-       so the engine's outputs hold their reset levels from time zero, and the reset test expecting
-       sample low
+     - sample resets to hold, and the engine tracks one full cycle after release before the short closes
+     - calibration and conversion benches from power-up, printing the plates' common mode; reset test
+       expecting sample low; logic bench checking the track cycle
    * - R23
      - The 31/32 carry of the trim (groups 4 to 0 against group 5) lies at zero offset, where most samples
        land. The offset sigma is 1.5 to 1.65 mV, one run had 6 of 30 samples at the carry, and carry steps

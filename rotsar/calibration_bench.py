@@ -4,14 +4,16 @@ import re
 import sys
 from pathlib import Path
 
-from rotsar import spice, threshold
+from rotsar import sequence, spice, threshold
 from rotsar.sequence import SAMPLE_RESET
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 600e3
 RESET_RELEASE = 2.25 * PERIOD
-CAL_DONE = 20.5 * PERIOD  # cycle 0 starts 3.5 periods in, behind the reset synchroniser
-SEARCH_START = 6.5 * PERIOD  # the short closes at 4.5 periods and the first comparison starts two later
+FIRST_CYCLE = 3.5  # periods to the start of cycle 0, two edges after release behind the reset synchroniser
+CYCLES = sequence.cycles()
+CAL_DONE = sequence.action_edge(CYCLES["BIT0_LAST"], FIRST_CYCLE) * PERIOD
+SEARCH_START = sequence.action_edge(CYCLES["SETTLE_END"], FIRST_CYCLE) * PERIOD  # first comparison
 STOP = CAL_DONE + 0.6 * PERIOD  # the trim lines are read half a period after cal_done
 POWER_UP = 1e-6  # supplies, reference and bias ramp up from zero in this time
 RESET_FALL = 3e-9  # before the first clock edge, so the engine's outputs take their reset levels

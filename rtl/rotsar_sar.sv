@@ -23,12 +23,15 @@ module rotsar_sar (
     output logic       cal_done
 );
 
-  localparam logic [4:0] SETTLE_END   = 5'd2;
-  localparam logic [4:0] SINGLE_FIRST = 5'd3;
-  localparam logic [4:0] SINGLE_LAST  = 5'd6;
-  localparam logic [4:0] BIT1_LAST    = 5'd11;
-  localparam logic [4:0] BIT0_LAST    = 5'd16;
-  localparam logic [4:0] CAL_LAST     = 5'd17;
+  // Start-up cycles after release. The benches read these values from this file.
+  localparam logic [4:0] TRACK_START  = 5'd0;
+  localparam logic [4:0] SHORT_START  = 5'd1;
+  localparam logic [4:0] SETTLE_END   = 5'd3;
+  localparam logic [4:0] SINGLE_FIRST = 5'd4;
+  localparam logic [4:0] SINGLE_LAST  = 5'd7;
+  localparam logic [4:0] BIT1_LAST    = 5'd12;
+  localparam logic [4:0] BIT0_LAST    = 5'd17;
+  localparam logic [4:0] CAL_LAST     = 5'd18;
   localparam logic [4:0] LSB_CYCLE    = 5'd10;
   localparam logic [4:0] CONV_LAST    = 5'd11;
 
@@ -43,7 +46,7 @@ module rotsar_sar (
 
   // RESET SYNCHRONISER
   // Assertion is asynchronous and release waits two edges, so cycle 0 of the
-  // calibration always tracks for one full period.
+  // calibration always lasts one full period.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
@@ -51,6 +54,9 @@ module rotsar_sar (
   assign reset_n = reset_sync[1];
 
   // SEQUENCE
+  // Reset holds sample low (hold), so the sampling switches' boost capacitors charge from power-up.
+  // A switch that tracks from power-up never lifts its gate, and the plates would stay where the
+  // reference ramp left them.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       calibrating <= 1'b1;
@@ -58,7 +64,7 @@ module rotsar_sar (
       comparing   <= 1'b0;
       votes       <= '0;
       bits        <= '0;
-      sample      <= 1'b1;
+      sample      <= 1'b0;
       cal_short   <= 1'b0;
       dac_p       <= '0;
       dac_n       <= '0;
@@ -70,8 +76,9 @@ module rotsar_sar (
     end else if (calibrating) begin
       cycle <= cycle + 5'd1;
 
-      // sampling opens, short closes
-      if (cycle == 5'd0) begin
+      // one full cycle of tracking, then sampling opens and the short closes
+      if (cycle == TRACK_START) sample <= 1'b1;
+      if (cycle == SHORT_START) begin
         sample    <= 1'b0;
         cal_short <= 1'b1;
       end

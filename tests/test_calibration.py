@@ -11,7 +11,10 @@ def reset_level(level):
     return HIGH if level else LOW
 
 
-def log(code=35, cal_periods=20.5, half=LOW, short=LOW, done=0.0, sample=None, skip=None, twice=None):
+CAL_PERIODS = bench.CAL_DONE / bench.PERIOD
+
+
+def log(code=35, cal_periods=CAL_PERIODS, half=LOW, short=LOW, done=0.0, sample=None, skip=None, twice=None):
     """Calibration log as ngspice prints it, trim lines read after cal_done, sample's lowest and highest
     level in reset."""
     sample = sample or (reset_level(bench.SAMPLE_RESET),) * 2
@@ -61,8 +64,8 @@ def test_read_calibration():
 
 
 @pytest.mark.parametrize("text", [
-    log(cal_periods=19.5),
-    log(cal_periods=21.5),
+    log(cal_periods=CAL_PERIODS - 1),
+    log(cal_periods=CAL_PERIODS + 1),
     log(half=HIGH),
     log(short=HIGH),
     log(done=HIGH),

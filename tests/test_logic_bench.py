@@ -10,7 +10,7 @@ from rotsar import logic_bench
 ROOT = Path(__file__).resolve().parents[1]
 ENGINE = ROOT / "rtl" / "rotsar_sar.sv"
 FAULT = ROOT / "tests" / "faults" / "majority_two_of_five.patch"
-CHECKS = 1001  # checks made by the testbench on an engine that finishes every case
+CHECKS = 1079  # checks made by the testbench on an engine that finishes every case
 MINORITY_VOTES = ["vote_bit0_00011", "vote_bit0_11000", "vote_bit1_00011", "vote_bit1_11000"]
 
 

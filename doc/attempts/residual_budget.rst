@@ -28,3 +28,7 @@ been tried.
 On the drawing with the latch rows mirrored the largest residual is 0.78 mV at tt, 0.47 mV at ss_cold and
 1.16 mV at ff_hot (clean-clone CI run of 2026-12-26 started at 03:34 UTC). The ff_hot sample was not
 analysed.
+
+With the engine holding the sampling switches through reset, and the calibration bench started from
+power-up with its arrays on vref, the largest residual is 0.78 mV at tt, 0.91 mV at ss_cold and 1.16 mV at
+ff_hot (signoff sim calibration, 30 samples a corner, 2026-12-27).

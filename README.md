@@ -33,7 +33,9 @@ row runs on. The datasheet, doc/datasheet.rst, gives every figure with its sourc
 
 The figures below come from the clean-clone CI run of 2026-12-26 started at 12:07 UTC (`HOME=$(mktemp -d)
 bash .ci/run`, 8 cores, 4193 s and 483 CPU-minutes, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
-SIGNOFF PASS). Sample counts are in brackets. The logic rows have no analog corner, so their single
+SIGNOFF PASS), except the rows of the benches that run the engine (conversion, calibration, model, idle
+power and the logic benches), which come from signoff sim runs of 2026-12-27 with the engine that holds the
+sampling switches through reset. Sample counts are in brackets. The logic rows have no analog corner, so their single
 figure is in the tt column.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot |
@@ -45,7 +47,7 @@ figure is in the tt column.
 | offset before trim, sigma | extracted comparator | 5 mV | 1.53 (30) | 1.49 (30) | 1.65 (30) |
 | trim span up, smallest | extracted comparator | 20 mV | 28.8 (30) | 27.2 (30) | 30.8 (30) |
 | trim span down, smallest | extracted comparator | 20 mV | 29.8 (30) | 28.6 (30) | 31.8 (30) |
-| residual offset after calibration, largest | schematic, extracted comparator | 1.5 mV | 0.78 (30) | 0.47 (30) | 1.16 (30) |
+| residual offset after calibration, largest | schematic, extracted comparator | 1.5 mV | 0.78 (30) | 0.91 (30) | 1.16 (30) |
 | offset shift 0.45 V to 0.05 V, largest | schematic, extracted comparator | 0.6 mV | 0.062 (30) | 0.062 (30) | 0.062 (30) |
 | decision time at 1 mV overdrive, slower sign | extracted comparator | 400 ns at ss_cold (target 100) |  | 84.6 (2) |  |
 | preamplifier noise, estimate | extracted comparator | 400 uV | 194 | 184 | 207 |
@@ -54,11 +56,11 @@ figure is in the tt column.
 | differential hold droop over 16 us | schematic, extracted comparator | 0.4 mV | 0.009 | 0.042 | 0.024 |
 | array gain C/(C+Cp), smaller of bits p8 and n3 | schematic, extracted comparator | 0.9 | 0.939 | 0.942 | 0.935 |
 | idle power, clock stopped and reset held | schematic, extracted comparator | 0.3 uW at tt | 0.24 |  |  |
-| model SNDR at -1 dBFS, noise from .noise estimates | model | 57 dB (stretch 59) | 58.90 | 59.12 | 58.79 |
-| model search: searches of 30,000 above 1.5 mV | model | 1 in 3,000 | 0 (worst 1.22 mV) | 0 (worst 1.12 mV) | 0 (worst 1.31 mV) |
+| model SNDR at -1 dBFS, noise from .noise estimates | model | 57 dB (stretch 59) | 58.84 | 59.07 | 58.77 |
+| model search: searches of 30,000 above 1.5 mV | model | 1 in 3,000 | 1 (worst 1.55 mV) | 0 (worst 1.18 mV) | 0 (worst 1.49 mV) |
 | model against transistors, largest code difference | model against schematic, extracted comparator | 1 LSB | 1 | 1 | 0 |
 | failed checks of the self-checking testbench around the model | Icarus, model | 0 | 0 |  |  |
-| checks made by that testbench | Icarus, model | at least 1 | 1001 |  |  |
+| checks made by that testbench | Icarus, model | at least 1 | 1079 |  |  |
 | outputs unknown after reset | Icarus | 0 | 0 |  |  |
 | outputs off their reset level while reset is held | Icarus | 0 | 0 |  |  |
 | violations after detailed routing | logic flow | 0 | 0 |  |  |
@@ -75,7 +77,8 @@ figure is in the tt column.
   sign, until the preamplifier's output has reached 90% of its settled value, plus the latch's own time to
   valid, the slower of 1 mV above and below the threshold.
 - The residual offset is the larger of the thresholds at 0.45 V and 0.05 V input common mode after the
-  start-up search, found to 62.5 uV. An offset shift of 0 means less than one search step.
+  start-up search, found to 62.5 uV. The calibration bench runs the search from power-up, with the
+  arrays on vref and reset falling before the first clock edge, as the converter starts on a chip. An offset shift of 0 means less than one search step.
 - The noise figures are estimates from .noise, because ngspice has no periodic noise analysis, and so is
   the model's SNDR, which uses them.
 - The logic's power is OpenSTA's report_power on the routed engine at the typical Liberty corner, with

@@ -119,8 +119,9 @@ SAR engine and calibration
   at ss_cold moved (signoff sim calibration, 30 samples a corner, 2026-12-27). The logic bench checks the
   track cycle before every short, and it failed on the old engine and on a copy without the track cycle.
   The Icarus reset test expects sample low, and it failed on the old engine (wrong_reset_levels = 1).
-  The conversion bench's check of sample in reset fails on a waveform with sample at the other level
-  (tests/test_conversion.py). idle_power, which now expects sample low, was not run on the old engine.
+  The conversion bench checks sample and the trim code while reset is held, and it fails on the old
+  engine's run from power-up (sample at 1). idle_power, which now expects sample low, was not run on the
+  old engine.
   The model needs no change, because it follows the engine that it runs.
 - The calibration bench and its threshold search run in two ngspice processes, which drew different
   mismatch samples once the stand-in arrays changed, because mismatch is drawn in instance order. The bias

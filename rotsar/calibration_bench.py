@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from rotsar import sequence, spice, threshold
-from rotsar.sequence import SAMPLE_RESET
+from rotsar.sequence import SAMPLE_RESET, TRIM_RESET
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 600e3
@@ -115,6 +115,8 @@ def deck(supply, differential):
         f"meas tran sample_reset_high max v(sample) from={POWER_UP + 0.1e-6:.6e} to={RESET_RELEASE:.6e}",
         "let plate_common = (v(vip) + v(vin)) / 2",
         f"meas tran plates_common avg plate_common from={SEARCH_START:.6e} to={CAL_DONE - 10e-9:.6e}",
+        *(f"meas tran reset_trim_level{bit} find v(trim{bit}) at={RESET_RELEASE - 10e-9:.6e}"
+          for bit in range(6)),
         "print sample_reset_low",
         "print sample_reset_high",
         "print plates_common",
@@ -233,6 +235,9 @@ def read_calibration(log):
     if (low < 0.9 * supply) if SAMPLE_RESET else (high > 0.1 * supply):
         raise ReadError(f"sample between {low:.3f} and {high:.3f} V while reset is held, "
                         f"not at its reset level {SAMPLE_RESET}")
+    reset_trim = trim_code([one(log, f"reset_trim_level{bit}") for bit in range(5, -1, -1)], supply)
+    if reset_trim != TRIM_RESET:
+        raise ReadError(f"trim code {reset_trim} while reset is held, not its reset code {TRIM_RESET}")
     return trim_code([one(log, f"trim_level{bit}") for bit in range(5, -1, -1)], supply)
 
 

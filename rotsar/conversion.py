@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rotsar.sequence import SAMPLE_RESET
+from rotsar.sequence import SAMPLE_RESET, TRIM_RESET
 
 BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 TRIMS = [f"trim{bit}" for bit in range(5, -1, -1)]
@@ -149,6 +149,9 @@ def measure(wave):
         raise MeasurementError("reset is never held with dvdd up")
     if np.any(logic(wave["sample"][held], supply) != SAMPLE_RESET):
         raise MeasurementError(f"sample leaves its reset level {SAMPLE_RESET} while reset is held")
+    reset_trim = word(wave, TRIMS, time[held][-1], supply)
+    if reset_trim != TRIM_RESET:
+        raise MeasurementError(f"trim code {reset_trim} while reset is held, not its reset code {TRIM_RESET}")
 
     cal_done = logic(wave["cal_done"], supply)
     done = logic(wave["done"], supply)

@@ -4,6 +4,7 @@ from pathlib import Path
 ENGINE = Path(__file__).resolve().parents[1] / "rtl" / "rotsar_sar.sv"
 NAMES = ("TRACK_START", "SHORT_START", "SETTLE_END", "BIT0_LAST", "CAL_LAST")
 SAMPLE_RESET = 0  # level of sample while reset is held: 0 holds, so the boost capacitors charge
+TRIM_RESET = 32  # code on the trim lines while reset is held, unlike the bridges' initial 0
 
 
 class SequenceError(RuntimeError):

@@ -14,10 +14,12 @@ def reset_level(level):
 CAL_PERIODS = bench.CAL_DONE / bench.PERIOD
 
 
-def log(code=35, cal_periods=CAL_PERIODS, half=LOW, short=LOW, done=0.0, sample=None, skip=None, twice=None):
+def log(code=35, cal_periods=CAL_PERIODS, half=LOW, short=LOW, done=0.0, sample=None, reset_code=None,
+        skip=None, twice=None):
     """Calibration log as ngspice prints it, trim lines read after cal_done, sample's lowest and highest
-    level in reset."""
+    level and the trim lines in reset."""
     sample = sample or (reset_level(bench.SAMPLE_RESET),) * 2
+    reset_code = bench.TRIM_RESET if reset_code is None else reset_code
     lines = [f"cal_time            =  {cal_periods * bench.PERIOD:.6e}"]
     lines += [f"trim_level{bit}         =  {HIGH if (code >> bit) & 1 else LOW:.6e}" for bit in range(6)]
     lines += [f"half_level          =  {half:.6e}",
@@ -26,6 +28,7 @@ def log(code=35, cal_periods=CAL_PERIODS, half=LOW, short=LOW, done=0.0, sample=
               f"done_peak = {done:.6e}",
               f"sample_reset_low = {sample[0]:.6e}",
               f"sample_reset_high = {sample[1]:.6e}"]
+    lines += [f"reset_trim_level{bit}   =  {reset_level((reset_code >> bit) & 1):.6e}" for bit in range(6)]
     if skip:
         lines = [line for line in lines if not line.startswith(skip)]
     if twice:
@@ -75,6 +78,9 @@ def test_read_calibration():
     log(sample=(reset_level(not bench.SAMPLE_RESET),) * 2),
     log(sample=(LOW, HIGH)),
     log(skip="sample_reset_low"),
+    log(reset_code=0),
+    log(reset_code=31),
+    log(skip="reset_trim_level2"),
     log().replace("trim_level0         =  1.190000e+00", "trim_level0         =  failed"),
     "",
 ])

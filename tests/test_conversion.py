@@ -52,6 +52,7 @@ def waveform(codes, levels=LEVELS, trim=32, early_done=False, power_before=50e-6
     wave["sample"][(cycle < 3) & bool(sequence.SAMPLE_RESET) | (cycle >= 3) & (cycle < 12)
                    | (cycle >= 30) & ((phase == 11) | (phase == 0))] = SUPPLY
     for bit in range(6):
+        wave[f"trim{bit}"][cycle < 3] = SUPPLY * ((sequence.TRIM_RESET >> bit) & 1)
         wave[f"trim{bit}"][cycle >= 20] = SUPPLY * ((trim >> bit) & 1)
     for index, code in enumerate(codes):
         # sampling opens at the start of cycle begin, the next level arrives half a cycle later
@@ -248,4 +249,11 @@ def test_reset_never_held_fails():
     wave = waveform(perfect())
     wave["rst_n"][:] = SUPPLY
     with pytest.raises(conversion.MeasurementError, match="never held"):
+        conversion.measure(wave)
+
+
+def test_trim_lines_off_their_reset_code_in_reset_fail():
+    wave = waveform(perfect())
+    wave["trim5"][wave["time"] < 3 * PERIOD] = 0.0
+    with pytest.raises(conversion.MeasurementError, match="reset code"):
         conversion.measure(wave)

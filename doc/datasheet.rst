@@ -18,7 +18,7 @@ analysis and its devices are silent in a transient.
 Summary
 -------
 
-The figures are from the clean-clone CI run of 2026-12-26 started at 12:07 UTC unless named otherwise,
+The figures are from the clean-clone CI run of 2026-12-27 started at 02:32 UTC unless named otherwise,
 at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners beside them.
 
 .. list-table::
@@ -44,7 +44,7 @@ at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners b
    * - SNDR at -1 dBFS, 4096 points
      - 58.84 dB
      - 58.77 dB (ff_hot)
-     - model, signoff sim of 2026-12-27
+     - model
    * - ENOB
      - 9.48
      -
@@ -54,7 +54,7 @@ at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners b
      - 2.14 uW (ff_hot)
      - transistors
    * - logic power at 600 kHz
-     - 3.75 uW
+     - 3.50 uW
      -
      - stock flow, estimate
    * - offset before trim, sigma of 30 samples
@@ -64,7 +64,7 @@ at the typical corner (tt, 1.2 V, 27 C) with the worst of the three CI corners b
    * - residual offset after calibration, largest of 30 samples
      - 0.78 mV
      - 1.16 mV (ff_hot)
-     - extracted comparator and engine, signoff sim of 2026-12-27
+     - extracted comparator and engine
    * - decision time at 1 mV overdrive
      -
      - 84.6 ns (ss_cold)
@@ -167,23 +167,20 @@ after rst_n is released (33.3 us), the first sample is taken on the 22nd and the
 
 During the search the plates' common mode is 0.4473 to 0.4479 V at tt, 0.4483 to 0.4489 V at ss_cold and
 0.4457 to 0.4463 V at ff_hot, with 0.45 V at the inputs and 0.7 V of differential input held through
-calibration (calibration bench from power-up, 30 samples a corner, signoff sim on 2026-12-27).
+calibration (calibration bench from power-up, 30 samples a corner).
 
 The model bench runs the search 30,000 times at each corner with that corner's comparator noise and
 trim step, over offsets drawn with a sigma of 5 mV. One search at tt left more than 1.5 mV (1.55 mV, a
 noisy decision of bit 5 at the 31/32 carry), none at ss_cold and ff_hot (the largest 1.18 and 1.49 mV),
-which is below one in 3,000, so bits 5 to 2 keep one comparison each (signoff sim model, 2026-12-27).
+which is below one in 3,000, so bits 5 to 2 keep one comparison each.
 
 Results
 -------
 
-Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-26 started at 12:07
-UTC, except those of the benches that run the engine (conversion, calibration, model, idle power and
-logic), which come from signoff sim runs of 2026-12-27 with the engine that holds the sampling switches
-through reset. Of those, only the residual after calibration at ss_cold and the model's figures differ
-from the CI run's. The whole-converter rows run the extracted comparator with the schematic switches,
-arrays and bias; the other comparator rows run the extracted comparator alone, with a plain capacitor for
-each array. Mismatch figures come from 30 fixed-seed samples at each corner.
+Transistor and extracted-comparator figures are from the clean-clone CI run of 2026-12-27 started at 02:32
+UTC. The whole-converter rows run the extracted comparator with the schematic switches, arrays and bias;
+the other comparator rows run the extracted comparator alone, with a plain capacitor for each array.
+Mismatch figures come from 30 fixed-seed samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +295,7 @@ each array. Mismatch figures come from 30 fixed-seed samples at each corner.
 The logic's figures come from the same run: the self-checking testbench around the model made
 1079 checks with no failure, the Icarus reset test found no unknown output, and the stock OpenROAD
 flow on sg13g2_stdcell routed the engine with no violation, a worst setup slack of 97.6 ns and a worst
-hold slack of 0.094 ns over the slow and fast corners with a 5% derate read back from the timer.
+hold slack of 0.09 ns over the slow and fast corners with a 5% derate read back from the timer.
 
 Figures
 -------
@@ -331,13 +328,13 @@ The analog power at 50 kS/s, from avdd and vref with the bias current and the re
 reset held it is 0.24 uW, the bias and leakage.
 
 The logic's power at 600 kHz is an estimate from OpenSTA's report_power on the routed engine at the typical
-Liberty corner, with cmp and valid toggling half as often as the clock. It reads 3.75 uW, of which about
-2.5 uW is the clock reaching the 60 flip-flops and their tree. The analog power alone meets the headline
-of under 3 uW, and with the logic the whole macro draws about 5.4 uW at tt. Gating the engine's clock is
+Liberty corner, with cmp and valid toggling half as often as the clock. It reads 3.50 uW, of which 2.39 uW is
+the flip-flops, nearly all of it internal power at the clock, and 0.53 uW the clock tree. The analog power
+alone meets the headline of under 3 uW, and with the logic the whole macro draws about 5.2 uW at tt. Gating the engine's clock is
 left for a later change.
 
 The Walden figure of merit, P / (2^ENOB fs), with the model's SNDR at tt (58.84 dB, ENOB 9.48)
-and the analog power at tt, is 47 fJ per conversion step, and 152 fJ with the logic's estimate.
+and the analog power at tt, is 47 fJ per conversion step, and 145 fJ with the logic's estimate.
 
 Limits of this release
 ----------------------

@@ -548,9 +548,47 @@ conversion decks, took 3763 s and 403 CPU-minutes, with other runs on the machin
 
 The start from power-up and the track cycle lengthen the calibration transient by about 1.7 us of its
 36 us. In signoff sim on 8 cores with eight runs at a time (2026-12-27), the 90 calibration runs took 184
-CPU-minutes on the old engine and 169 on the new one (medians 118 and 111 s), against 183 in the CI run of
-12:07 UTC, so the change costs no measurable time. The conversion bench now gives the model's agreement
-from its own run. Its nominal run takes about 1000 s for the transient and 265 s for the model's block
-runs (1291, 1275 and 1114 s at tt, ss_cold and ff_hot), and a mismatch sample about 830 s, where the
-conversion and agreement benches took 918 and 1355 s a corner before. That saves about 50 CPU-minutes a
-CI run.
+CPU-minutes on the old engine and 169 on the new one (medians 118 and 111 s), so the change costs no
+measurable time. The conversion bench now gives the model's agreement from its own run, so the conversion
+transient runs once a corner. The clean-clone CI run of 2026-12-27 started at 02:32 UTC, with both
+changes, took 4005 s on 8 cores and 420 CPU-minutes by /usr/bin/time. Its benches, from the run folders'
+file times as above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Median run
+   * - calibration
+     - 90
+     - 171.7
+     - 114 s
+   * - conversion, with the model's agreement at each corner
+     - 6
+     - 109.4
+     - 959 s
+   * - comparator_offset
+     - 90
+     - 92.9
+     - 61 s
+   * - model
+     - 3
+     - 15.5
+     - 313 s
+   * - decision
+     - 1
+     - 3.6
+     - 221 s
+   * - comparator_noise, idle_power, latch_hold, logic_bench, logic_flow, logic_reset, preamp_noise,
+       sample_hold
+     - 16
+     - 10.2
+     - under 92 s each
+
+A nominal conversion run takes about 1000 s for the transient and 265 s for the model's block runs
+(1338, 1264 and 1128 s at tt, ss_cold and ff_hot), and a mismatch sample, which runs no model, about
+945 s. The conversion and agreement benches took 156 CPU-minutes together in the run of 12:07 UTC. The
+faults check reran the model at the three corners in 337 s of wall time.

@@ -216,3 +216,14 @@ search and 9 trials, about 57 comparator decisions for the two. Each decision co
 a 1112-equation circuit, and every cheaper setting tried moved thresholds or trim codes. Reaching 200
 CPU-minutes would take fewer samples, corners or search resolution, or a cheaper comparator drive, and
 none of these is done. ci_time stays in signoff/pending with this figure.
+
+Later change
+------------
+
+The conversion bench now gives the model's agreement from its own run, so the conversion transient runs
+once a corner and the agreement bench is gone. In the clean-clone CI run of 2026-12-27 started at 02:32
+UTC, which also held the start-up search one cycle longer, the six conversion runs took 109 CPU-minutes
+(1338, 1264 and 1128 s for the nominal runs with the model at tt, ss_cold and ff_hot, 934 to 959 s for
+the mismatch samples) against 156 for the conversion and agreement benches in the run of 12:07 UTC. The
+whole run took 4005 s and 420 CPU-minutes. comparator_offset and calibration took 265 CPU-minutes, so the
+budget is still not met.

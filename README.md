@@ -7,8 +7,8 @@ is pending, drives a StrongARM latch. After reset the SAR engine shorts the comp
 a 6-bit current trim into the preamplifier load, so the comparator offset is cancelled before the first
 sample.
 
-At tt the analog part draws 1.69 uW at 50 kS/s (conversion bench). OpenSTA puts the logic at 3.75 uW at
-its 600 kHz clock, an estimate with the default switching activity, so the whole macro draws about 5.4 uW
+At tt the analog part draws 1.69 uW at 50 kS/s (conversion bench). OpenSTA puts the logic at 3.50 uW at
+its 600 kHz clock, an estimate with the default switching activity, so the whole macro draws about 5.2 uW
 at tt today, not the specification's under 3 uW. The logic's power is the next work.
 
 ```
@@ -31,11 +31,9 @@ on the schematic. The real-number model (rtl/rotsar_model.sv) takes its paramete
 same corner, and the SAR engine goes through the stock OpenROAD flow. The Source column names what each
 row runs on. The datasheet, doc/datasheet.rst, gives every figure with its source.
 
-The figures below come from the clean-clone CI run of 2026-12-26 started at 12:07 UTC (`HOME=$(mktemp -d)
-bash .ci/run`, 8 cores, 4193 s and 483 CPU-minutes, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
-SIGNOFF PASS), except the rows of the benches that run the engine (conversion, calibration, model, idle
-power and the logic benches), which come from signoff sim runs of 2026-12-27 with the engine that holds the
-sampling switches through reset. Sample counts are in brackets. The logic rows have no analog corner, so their single
+The figures below come from the clean-clone CI run of 2026-12-27 started at 02:32 UTC (`HOME=$(mktemp -d)
+bash .ci/run`, 8 cores, 4005 s and 420 CPU-minutes, signoff/comparator.toml SIGNOFF PASS and signoff/rotsar.toml
+SIGNOFF PASS). Sample counts are in brackets. The logic rows have no analog corner, so their single
 figure is in the tt column.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot |
@@ -64,10 +62,10 @@ figure is in the tt column.
 | outputs unknown after reset | Icarus | 0 | 0 |  |  |
 | outputs off their reset level while reset is held | Icarus | 0 | 0 |  |  |
 | violations after detailed routing | logic flow | 0 | 0 |  |  |
-| worst setup slack over the flow's slow and fast corners | logic flow | at least 0 ns | 97.6325 |  |  |
-| worst hold slack over the flow's slow and fast corners | logic flow | at least 0 ns | 0.0939 |  |  |
+| worst setup slack over the flow's slow and fast corners | logic flow | at least 0 ns | 97.58 |  |  |
+| worst hold slack over the flow's slow and fast corners | logic flow | at least 0 ns | 0.09 |  |  |
 | derate read back from the timer | logic flow | at least 5% | 5.0 |  |  |
-| logic power at 600 kHz, OpenSTA estimate with default activity | logic flow | no row yet (uW) | 3.75 |  |  |
+| logic power at 600 kHz, OpenSTA estimate with default activity | logic flow | no row yet (uW) | 3.50 |  |  |
 
 - The code error is taken against the line through code centres, 511.5 + g v, with the 511/512 transition
   at zero and only the gain g fitted from the two end levels, so offset counts.
